@@ -7,11 +7,11 @@
 xmref  ref_s vbp  vdd   vdd sg13_hv_pmos w=8u l=2u ng=1 as=2.72p ad=2.72p ps=16.7u pd=16.7u
 xmrefc vbp   vbpc ref_s vdd sg13_hv_pmos w=8u l=1u ng=1 as=2.72p ad=2.72p ps=16.7u pd=16.7u
 
-* 1 uA across 150 kohm holds xmref at 0.15 V of vds, above its vdsat and no more
-xrcas vbp vbpc vdd rppd w=1u l=580u
+* 1 uA across 260 kohm holds every main device 50 mV or more above its vdsat
+xrcas vbp vbpc vss rppd w=1u l=1000u
 
 * pin resistor keeps the bias line's capacitance off vbpc
-xrpin vbpc iref vdd rppd w=1u l=8u
+xrpin vbpc iref vss rppd w=1u l=8u
 
 * wire loads
 xcw1 vbp  vss cparasitic c=20f

@@ -1,0 +1,37 @@
+PYTHON ?= python3
+CONFIGS := $(wildcard signoff/*.toml)
+LOCKED := $(wildcard signoff/*.limits.toml)
+RUNS := $(filter-out $(LOCKED),$(CONFIGS))
+CHANNEL_BENCHES := ac noise stability offset power cmrr psrr step startup
+BLOCK_BENCHES := bias first_stage dda_open_loop headroom servo_dc servo_sign
+
+.PHONY: setup tt blocks test pytest signoff pending
+
+setup:
+	$(PYTHON) -m pip install --quiet -r requirements.txt
+
+# channel benches at the typical corner, one table
+tt: setup
+	@for bench in $(CHANNEL_BENCHES); do \
+	  signoff sim signoff/channel.toml $$bench --corner tt | head -n 1 || exit 1; \
+	done
+
+blocks: setup
+	@for corner in tt slow fast; do for bench in $(BLOCK_BENCHES); do \
+	  signoff sim signoff/channel.toml $$bench --corner $$corner | head -n 1 || exit 1; \
+	done; done
+
+pytest:
+	$(PYTHON) -m pytest -q tests
+
+signoff:
+	@for config in $(RUNS); do \
+	  echo "== signoff run $$config"; \
+	  signoff run $$config || exit 1; \
+	done
+
+pending:
+	@echo "== signoff/pending"
+	@cat signoff/pending
+
+test: setup pytest signoff pending

@@ -1,0 +1,122 @@
+dda open-loop gain and loop gain at full feedback and with the divider
+
+.param vsup={vdd}
+vdd vdd 0 {vsup}
+vss vss 0 0
+
+* follower, np on out
+iref1 iref1 vss 1u
+riref1 iref1 vss 100meg
+xbias1 vdd vss iref1 vbp1 vbpc1 bias
+vq1 q1 vss {vsup/2}
+rq1 q1 vcm1 1k
+xfol vdd vss vbp1 vbpc1 vcm1 vcm1 fout vcm1 fdrv dda
+vifol fout fdrv dc 0 ac 1
+iifol vss fout dc 0 ac 0
+cfol fout vss 2p
+
+* channel configuration, np on the divider tap
+iref2 iref2 vss 1u
+riref2 iref2 vss 100meg
+xbias2 vdd vss iref2 vbp2 vbpc2 bias
+vq2 q2 vss {vsup/2}
+rq2 q2 vcm2 1k
+xdiv vdd vss vbp2 vbpc2 vcm2 vcm2 tap vcm2 ddrv dda
+vidiv dout ddrv dc 0 ac 1
+iidiv vss dout dc 0 ac 0
+xfb dout tap vcm2 vss feedback
+cdiv dout vss 2p
+
+.control
+set num_threads=1
+
+* tian injection, run 1 with the voltage source, run 2 with the current source
+* vi has its positive side and ii its node on the load side, the orientation that this form
+* of the formula assumes
+ac dec 40 10 1g
+set vrun = $curplot
+alter vifol acmag = 0
+alter vidiv acmag = 0
+alter iifol acmag = 1
+alter iidiv acmag = 1
+ac dec 40 10 1g
+set irun = $curplot
+let t_fol = -1/(1 - 1/(2*({$vrun}.i(vifol)*{$irun}.v(fout) - {$vrun}.v(fout)*{$irun}.i(vifol)) + {$vrun}.v(fout) + {$irun}.i(vifol)))
+let t_div = -1/(1 - 1/(2*({$vrun}.i(vidiv)*{$irun}.v(dout) - {$vrun}.v(dout)*{$irun}.i(vidiv)) + {$vrun}.v(dout) + {$irun}.i(vidiv)))
+let f = real(frequency)
+let n = length(f)
+
+* open loop, from the follower
+let a0_db = db(t_fol[0])
+echo "a0_db = $&a0_db"
+
+* least margin over every downward 0 dB crossing
+foreach loop fol div
+  let tdb = db(t_$loop)
+  let tph = 180/pi*cph(t_$loop)
+  let pm = 1000
+  let fc = 0
+  let k = 1
+  while k < n
+    if (tdb[$&k - 1] >= 0) and (tdb[$&k] < 0)
+      let x = tdb[$&k - 1]/(tdb[$&k - 1] - tdb[$&k])
+      let phase = tph[$&k - 1] + x*(tph[$&k] - tph[$&k - 1])
+      if 180 + phase < pm
+        let pm = 180 + phase
+        let fc = f[$&k - 1]*(f[$&k]/f[$&k - 1])^x
+      end
+    end
+    let k = k + 1
+  end
+  if fc = 0
+    let pm = -180
+  end
+  let pm_{$loop}_deg = pm
+  let fc_{$loop} = fc
+end
+let pm_follower_deg = pm_fol_deg
+let pm_divider_deg = pm_div_deg
+let gbw_mhz = fc_fol/1e6
+let crossing_divider_mhz = fc_div/1e6
+echo "gbw_mhz = $&gbw_mhz"
+echo "pm_follower_deg = $&pm_follower_deg"
+echo "pm_divider_deg = $&pm_divider_deg"
+echo "crossing_divider_mhz = $&crossing_divider_mhz"
+
+* open-loop phase at gbw, and the effective second pole where the phase reaches -135 deg
+let ol_phase_gbw_deg = pm_follower_deg - 180
+echo "ol_phase_gbw_deg = $&ol_phase_gbw_deg"
+let tph = 180/pi*cph(t_fol)
+let p2_mhz = 0
+let k = n - 1
+while k > 0
+  if (tph[$&k - 1] > -135) and (tph[$&k] <= -135)
+    let x = (tph[$&k - 1] + 135)/(tph[$&k - 1] - tph[$&k])
+    let p2_mhz = f[$&k - 1]*(f[$&k]/f[$&k - 1])^x/1e6
+  end
+  let k = k - 1
+end
+echo "p2_mhz = $&p2_mhz"
+
+* loop gain with the divider across the band edge, interpolated on the log grid
+let tmag = mag(t_div)
+let targets = vector(2)
+let targets[0] = 5e3
+let targets[1] = 100e3
+let values = vector(2)
+let m = 0
+while m < 2
+  let k = 1
+  while f[$&k] < targets[$&m]
+    let k = k + 1
+  end
+  let x = log(targets[$&m]/f[$&k - 1])/log(f[$&k]/f[$&k - 1])
+  let values[$&m] = tmag[$&k - 1]*(tmag[$&k]/tmag[$&k - 1])^x
+  let m = m + 1
+end
+let t_div_5khz = values[0]
+let t_div_100khz = values[1]
+echo "t_div_5khz = $&t_div_5khz"
+echo "t_div_100khz = $&t_div_100khz"
+.endc
+.end

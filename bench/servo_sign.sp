@@ -1,0 +1,42 @@
+servo sign with out 10 mV above vcm
+
+.param vsup={vdd}
+
+* the servo's currents are tens of pA, far below the default abstol
+.option abstol=1e-16
+
+vdd vdd 0 {vsup}
+vss vss 0 0
+iref iref vss 1u
+riref iref vss 100meg
+xbias vdd vss iref vbp vbpc bias
+
+* quiet vcm through 1 kohm, out steps 10 mV above it
+vcmq vcmq vss {vsup/2}
+rcm vcmq vcm 1k
+vstep outq vcmq pwl(0 0 0.2m 0 0.3m 10m)
+rout outq out 1k
+
+xservo vdd vss vbp vbpc out vcm nn servo
+
+* dda feedback-pair gate, taken as 2 pF
+xcgate nn vss cap_cmim w=36.5u l=36.5u
+
+* nn starts at vcm, as c_s leaves it at power-up, and is free from t = 0
+.ic v(nn)={vsup/2}
+
+.tran 10u 6m 0 10u
+
+.control
+set num_threads=1
+run
+
+* nn against vcm on a 10 us grid, slope from 2 ms to 6 ms
+linearize v(nn) v(vcm)
+let nn_rel = v(nn)-v(vcm)
+let nn_slope_v_per_s = (nn_rel[600]-nn_rel[200])/4m
+let nn_drop_mv = -1e3*nn_rel[600]
+echo "nn_slope_v_per_s = $&nn_slope_v_per_s"
+echo "nn_drop_mv = $&nn_drop_mv"
+.endc
+.end

@@ -1,0 +1,33 @@
+channel power-up, supply, reference and vcm ramped from zero in 100 us
+
+* dc values give the settled ac gain; the ramps drive the transient from zero
+vdd vdd 0 dc {vdd} pwl(0 0 100u {vdd})
+vss vss 0 0
+iref iref vss dc 1u pwl(0 0 100u 1u)
+riref iref vss 100meg
+vcmq vcmq 0 dc {vdd/2} pwl(0 0 100u {vdd/2})
+rvcm vcmq vcm 1k
+
+.include bench/electrode.spice
+.include netlist/channel.spice
+
+vsn sn vcm dc 0
+vsp sp sn dc 0 ac 1 sin(0 100u 1k)
+xep sp inp electrode
+xen sn inn electrode
+xch vdd vss iref vcm inp inn out channel
+cnext out vss 2p
+
+.nodeset v(out)={vdd/2} v(xch.nn)={vdd/2}
+
+.control
+set num_threads=1
+op
+write startup.raw v(out) v(xch.nn)
+set appendwrite
+ac lin 3 900 1.1k
+write startup.raw v(out) v(sp) v(sn)
+tran 5u 100m uic
+write startup.raw v(out) v(xch.nn) v(vdd)
+.endc
+.end

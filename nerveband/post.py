@@ -1,0 +1,229 @@
+"""Figures of the channel benches, read from the raw file that each deck writes.
+
+Run from the project's root as `python3 -m nerveband.post BENCH` after the deck,
+with SIGNOFF_DIR and SIGNOFF_VDD set as signoff sets them.
+"""
+import math
+import os
+import sys
+
+import numpy as np
+
+from .measure import (MeasurementError, corners, gain_db_at, integrated_noise, phase_margin,
+                      recovery_time, tian_loop_gain, worst)
+from .rawfile import RawFileError, select_plots
+from .spicelog import SimulationError, open_run
+
+TONE_HZ = 1e3
+TONE_V = 100e-6
+STEP_AT_S = 5e-3
+BAND_HZ = (100.0, 5e3)
+OUT_AT_VCM_V = 0.030
+
+
+class BenchError(RuntimeError):
+    pass
+
+
+def supply():
+    try:
+        return float(os.environ["SIGNOFF_VDD"])
+    except (KeyError, ValueError):
+        raise BenchError("SIGNOFF_VDD is not set to a number") from None
+
+
+FIGURES = []
+
+
+def figure(name, value):
+    """Held until the whole bench has passed, so a failed run prints no figure."""
+    if not math.isfinite(value):
+        raise BenchError(f"{name} is not a finite number ({value})")
+    FIGURES.append((name, value))
+
+
+def plots_of(plots, plotname, count):
+    found = select_plots(plots, plotname)
+    if len(found) != count:
+        raise BenchError(f"expected {count} '{plotname}' plots in the raw file, found {len(found)}")
+    return found
+
+
+def differential_gain(plot, minus="v(sn)"):
+    return plot["v(out)"] / (plot["v(sp)"] - plot[minus])
+
+
+def out_offset_v(op_plot):
+    return float(op_plot["v(out)"][0].real) - supply() / 2
+
+
+def check_rest(op_plots):
+    """out must rest within 30 mV of vcm at every operating point."""
+    for op_plot in op_plots:
+        offset = out_offset_v(op_plot)
+        if abs(offset) > OUT_AT_VCM_V:
+            raise BenchError(f"out rests {offset * 1e3:.1f} mV from vcm, more than "
+                             f"{OUT_AT_VCM_V * 1e3:.0f} mV")
+
+
+def ac():
+    plots = open_run("ac.raw")
+    check_rest(plots_of(plots, "Operating Point", 1))
+    sweep = plots_of(plots, "AC Analysis", 1)[0]
+    gain = differential_gain(sweep)
+    f_low, f_high = corners(sweep["frequency"].real, gain)
+    figure("gain_db", gain_db_at(sweep["frequency"].real, gain, TONE_HZ))
+    figure("f_low_hz", f_low)
+    figure("f_high_hz", f_high)
+
+
+def device_totals(spectrum):
+    """Names of each device's whole noise in a noiseall plot.
+
+    ngspice gives every device its total and then each source of it under the
+    total's name with a suffix, so only the totals may be summed.
+    """
+    names = [name for name in spectrum.names
+             if name.startswith("onoise_") and name != "onoise_spectrum"]
+    known = set(names)
+    return [name for name in names
+            if not any(name.startswith(other + "_") for other in known if other != name)]
+
+
+def share_uvrms(spectrum, freq, gain_squared, part):
+    """Input-referred rms of the devices whose noise names hold `part`."""
+    names = [name for name in device_totals(spectrum) if part in name]
+    if not names:
+        raise BenchError(f"no noise contributions under '{part}' in the noise plot")
+    density_squared = sum(spectrum[name] ** 2 for name in names)
+    return integrated_noise(freq, np.sqrt(density_squared / gain_squared), *BAND_HZ) * 1e6
+
+
+def noise():
+    plots = open_run("noise.raw")
+    check_rest(plots_of(plots, "Operating Point", 1))
+    spectrum = plots_of(plots, "Noise Spectral Density Curves", 1)[0]
+    freq = spectrum["frequency"].real
+    gain_squared = (spectrum["onoise_spectrum"] / spectrum["inoise_spectrum"]) ** 2
+    whole = sum(spectrum[name] ** 2 for name in device_totals(spectrum))
+    if not np.allclose(whole, spectrum["onoise_spectrum"] ** 2, rtol=1e-3):
+        raise BenchError("the devices' noise does not add up to the total output noise")
+    figure("noise_uvrms", integrated_noise(freq, spectrum["inoise_spectrum"], *BAND_HZ) * 1e6)
+    figure("servo_noise_uvrms", share_uvrms(spectrum, freq, gain_squared, ".xch.xservo."))
+    figure("load_noise_uvrms", share_uvrms(spectrum, freq, gain_squared, ".xch.xdda.x1.xl"))
+    figure("divider_noise_uvrms", share_uvrms(spectrum, freq, gain_squared, ".xch.xfb."))
+    sweep = plots_of(plots, "AC Analysis", 1)[0]
+    density_1k = np.interp(math.log10(TONE_HZ), np.log10(freq), spectrum["inoise_spectrum"])
+    figure("noise_1k_nv_rthz", density_1k * 1e9)
+    figure("gain_db", gain_db_at(sweep["frequency"].real, differential_gain(sweep), TONE_HZ))
+
+
+def stability():
+    plots = open_run("stability.raw")
+    margins = {}
+    for loop in ("follower", "channel"):
+        runs = [plot for plot in select_plots(plots, "AC Analysis")
+                if f"v(x_{loop})" in plot]
+        if len(runs) != 2:
+            raise BenchError(f"expected two Tian runs of the {loop} loop, found {len(runs)}")
+        voltage_run, current_run = runs
+        loop_gain = tian_loop_gain(voltage_run[f"v(x_{loop})"], voltage_run[f"i(vinj_{loop})"],
+                                   current_run[f"v(x_{loop})"], current_run[f"i(vinj_{loop})"])
+        margins[loop] = phase_margin(voltage_run["frequency"].real, loop_gain)
+        figure(f"pm_{loop}_deg", margins[loop])
+    figure("pm_deg", worst(list(margins.values()), larger_is_worse=False))
+
+
+def offset():
+    plots = open_run("offset.raw")
+    op_plots = plots_of(plots, "Operating Point", 3)
+    for op_plot, sign in zip(op_plots, ("zero", "pos", "neg")):
+        figure(f"out_offset_{sign}_mv", out_offset_v(op_plot) * 1e3)
+    check_rest(op_plots)
+    gains = [gain_db_at(sweep["frequency"].real, differential_gain(sweep), TONE_HZ)
+             for sweep in plots_of(plots, "AC Analysis", 3)]
+    figure("gain_zero_db", gains[0])
+    figure("gain_drop_db", worst([gains[0] - gains[1], gains[0] - gains[2]]))
+
+
+def power():
+    plots = open_run("power.raw")
+    run = plots_of(plots, "Transient Analysis", 1)[0]
+    time = run["time"].real
+    settled = time >= time[-1] / 2
+    if np.count_nonzero(settled) < 10:
+        raise BenchError("fewer than 10 points in the settled half of the transient")
+    current = -np.trapezoid(run["i(vdd)"].real[settled], time[settled]) / (time[-1] - time[settled][0])
+    figure("supply_ua", current * 1e6)
+    figure("power_uw", current * supply() * 1e6)
+
+
+def rejection(sweep, signal, reference):
+    ratio = sweep["v(out)"] / signal
+    return gain_db_at(sweep["frequency"].real, reference, TONE_HZ) - \
+        gain_db_at(sweep["frequency"].real, ratio, TONE_HZ)
+
+
+def cmrr():
+    plots = open_run("cmrr.raw")
+    check_rest(plots_of(plots, "Operating Point", 1))
+    differential, common = plots_of(plots, "AC Analysis", 2)
+    figure("cmrr_db", rejection(common, common["v(cmx)"] - common["v(vcm)"],
+                                differential_gain(differential)))
+
+
+def psrr():
+    plots = open_run("psrr.raw")
+    check_rest(plots_of(plots, "Operating Point", 1))
+    differential, from_vdd, from_vss = plots_of(plots, "AC Analysis", 3)
+    gain = differential_gain(differential)
+    figure("psrr_vdd_db", rejection(from_vdd, from_vdd["v(vdd)"], gain))
+    figure("psrr_vss_db", rejection(from_vss, from_vss["v(vss)"], gain))
+
+
+def step():
+    plots = open_run("step.raw")
+    check_rest(plots_of(plots, "Operating Point", 1))
+    sweep = plots_of(plots, "AC Analysis", 1)[0]
+    reference = gain_db_at(sweep["frequency"].real, differential_gain(sweep, minus="v(sx)"), TONE_HZ)
+    times = []
+    for run, sign in zip(plots_of(plots, "Transient Analysis", 2), ("pos", "neg")):
+        seconds = recovery_time(run["time"].real, run["v(out)"].real, TONE_HZ, TONE_V,
+                                STEP_AT_S, reference)
+        figure(f"recovery_{sign}_ms", seconds * 1e3)
+        times.append(seconds)
+    figure("ac_gain_db", reference)
+    figure("recovery_ms", worst(times) * 1e3)
+
+
+def startup():
+    plots = open_run("startup.raw")
+    check_rest(plots_of(plots, "Operating Point", 1))
+    sweep = plots_of(plots, "AC Analysis", 1)[0]
+    reference = gain_db_at(sweep["frequency"].real, differential_gain(sweep), TONE_HZ)
+    run = plots_of(plots, "Transient Analysis", 1)[0]
+    seconds = recovery_time(run["time"].real, run["v(out)"].real, TONE_HZ, TONE_V, 0.0, reference)
+    figure("ac_gain_db", reference)
+    figure("ready_ms", seconds * 1e3)
+
+
+BENCHES = {function.__name__: function for function in
+           (ac, noise, stability, offset, power, cmrr, psrr, step, startup)}
+
+
+def main(argv):
+    if len(argv) != 2 or argv[1] not in BENCHES:
+        print(f"usage: python3 -m nerveband.post {{{','.join(BENCHES)}}}", file=sys.stderr)
+        return 2
+    try:
+        BENCHES[argv[1]]()
+    except (BenchError, MeasurementError, RawFileError, SimulationError) as error:
+        print(f"{argv[1]}: {error}", file=sys.stderr)
+        return 1
+    for name, value in FIGURES:
+        print(f"{name} = {value:.6g}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main(sys.argv))

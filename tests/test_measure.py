@@ -1,0 +1,295 @@
+import math
+
+import numpy as np
+import pytest
+from scipy.integrate import quad
+
+from conftest import run_ngspice
+from nerveband.measure import (MeasurementError, corners, gain_db_at, integrated_noise, loop_crossings,
+                               phase_margin, recovery_time, tian_loop_gain, tone_gains, worst)
+from nerveband.rawfile import find_plot, read_raw, select_plots
+
+FREQ = np.logspace(0, 6, 301)
+
+
+def band_pass(freq, f_low, f_high, gain):
+    s = 1j * freq
+    return gain * (s / f_low) / (1 + s / f_low) / (1 + s / f_high)
+
+
+def band_edges(f_low, f_high, drop_db):
+    """Exact edges of a first-order high-pass times low-pass, which is a
+    second-order band-pass with centre sqrt(f_low f_high) and width f_low + f_high."""
+    width = (f_low + f_high) * math.sqrt(10 ** (drop_db / 10) - 1)
+    centre = math.sqrt(f_low * f_high + width ** 2 / 4)
+    return centre - width / 2, centre + width / 2
+
+
+# corners and gain
+
+@pytest.mark.parametrize("f_low, f_high, gain", [
+    (100, 5000, 21),
+    (30, 7000, 21),
+    (300, 3500, -21),
+    (1000, 2000, 0.5),
+    (5000, 100, 21),
+    (10, 100e3, 21),
+])
+def test_corners_of_band_pass(f_low, f_high, gain):
+    h = band_pass(FREQ, f_low, f_high, gain)
+    expected = band_edges(min(f_low, f_high), max(f_low, f_high), 3.0)
+    found = corners(FREQ, h)
+    assert found[0] < found[1]
+    assert found == pytest.approx(expected, rel=1e-3)
+
+
+def test_corners_at_half_power():
+    found = corners(FREQ, band_pass(FREQ, 100, 5000, 21), drop_db=10 * math.log10(2))
+    expected = (math.sqrt(100 * 5000 + 5100 ** 2 / 4) - 2550, math.sqrt(100 * 5000 + 5100 ** 2 / 4) + 2550)
+    assert found == pytest.approx(expected, rel=1e-3)
+
+
+def test_corner_below_sweep_raises():
+    with pytest.raises(MeasurementError, match="lower corner"):
+        corners(FREQ, band_pass(FREQ, 0.5, 5000, 21))
+
+
+def test_corner_above_sweep_raises():
+    with pytest.raises(MeasurementError, match="upper corner"):
+        corners(FREQ, band_pass(FREQ, 100, 2e6, 21))
+
+
+@pytest.mark.parametrize("gain", [21, -21, 0.1])
+@pytest.mark.parametrize("f0", [1000, 1234.5, 77])
+def test_gain_at_frequency(gain, f0):
+    expected = 20 * math.log10(abs(band_pass(np.array(f0), 100, 5000, gain)))
+    assert gain_db_at(FREQ, band_pass(FREQ, 100, 5000, gain), f0) == pytest.approx(expected, abs=2e-3)
+
+
+def test_midband_gain_is_positive_db():
+    assert gain_db_at(FREQ, band_pass(FREQ, 100, 5000, 21), 1000) == pytest.approx(26.23, abs=0.01)
+    assert gain_db_at(FREQ, band_pass(FREQ, 100, 5000, 0.1), 1000) == pytest.approx(-20.21, abs=0.01)
+
+
+def test_gain_outside_sweep_raises():
+    with pytest.raises(MeasurementError, match="outside the sweep"):
+        gain_db_at(FREQ, band_pass(FREQ, 100, 5000, 21), 2e6)
+
+
+def test_unsorted_sweep_raises():
+    with pytest.raises(MeasurementError, match="rising"):
+        gain_db_at(FREQ[::-1], band_pass(FREQ, 100, 5000, 21)[::-1], 1000)
+
+
+# integrated noise
+
+def test_flat_noise():
+    density = np.full_like(FREQ, 50e-9)
+    assert integrated_noise(FREQ, density, 100, 5000) == pytest.approx(50e-9 * math.sqrt(4900), rel=1e-9)
+    assert integrated_noise(FREQ, density, 123, 4567) == pytest.approx(50e-9 * math.sqrt(4444), rel=1e-9)
+
+
+def test_flicker_noise():
+    density = np.sqrt(1e-12 / FREQ)
+    expected = math.sqrt(1e-12 * math.log(5000 / 100))
+    assert integrated_noise(FREQ, density, 100, 5000) == pytest.approx(expected, rel=1e-9)
+    assert integrated_noise(FREQ, density, 123, 4567) == pytest.approx(math.sqrt(1e-12 * math.log(4567 / 123)), rel=1e-9)
+
+
+def test_flat_plus_flicker_noise():
+    white, flicker = (65e-9) ** 2, 1e-13
+    density = np.sqrt(white + flicker / FREQ)
+    expected = math.sqrt(white * 4900 + flicker * math.log(50))
+    assert integrated_noise(FREQ, density, 100, 5000) == pytest.approx(expected, rel=1e-4)
+
+
+def test_noise_band_outside_sweep_raises():
+    density = np.full_like(FREQ, 50e-9)
+    with pytest.raises(MeasurementError, match="outside the sweep"):
+        integrated_noise(FREQ, density, 0.5, 5000)
+    with pytest.raises(MeasurementError, match="empty"):
+        integrated_noise(FREQ, density, 5000, 100)
+
+
+def test_noise_of_ngspice_run(band_pass_run):
+    folder, _ = band_pass_run
+    plots = read_raw(folder / "band_pass.raw")
+    spectrum = find_plot(plots, "Noise Spectral Density Curves")
+    freq, density = spectrum["frequency"], spectrum["onoise_spectrum"]
+
+    total = find_plot(plots, "Integrated Noise")["v(onoise_total)"][0]
+    assert integrated_noise(freq, density, freq[0], freq[-1]) == pytest.approx(total, rel=1e-4)
+
+    r1, c1, gain, r2, c2 = 1e3, 1.591549e-6, 21, 10e3, 3.183099e-9
+    kt = 1.380649e-23 * 300.15
+
+    def power(f):
+        w = 2 * math.pi * f
+        return (gain ** 2 * 4 * kt * r1 / (1 + (w * r1 * c1) ** 2) + 4 * kt * r2) / (1 + (w * r2 * c2) ** 2)
+
+    expected = math.sqrt(quad(power, 100, 5000)[0])
+    assert integrated_noise(freq, density, 100, 5000) == pytest.approx(expected, rel=1e-4)
+
+
+# loop gain and phase margin
+
+GM, R1, C1, RS, RL, CL = 1e-3, 100e3, 1.6e-9, 10e3, 100e3, 160e-12
+
+
+def return_ratio(freq):
+    s = 2j * np.pi * freq
+    z_out = 1 / (1 / R1 + s * C1)
+    z_load = 1 / (1 / RL + s * CL)
+    z_total = 1 / (1 / z_out + 1 / (RS + z_load))
+    return GM * z_total * z_load / (RS + z_load)
+
+
+@pytest.mark.parametrize("deck", ["tian_driver_side.cir", "tian_load_side.cir"])
+def test_tian_matches_return_ratio(deck, tmp_path):
+    run_ngspice(deck, tmp_path)
+    first, second = select_plots(read_raw(tmp_path / deck.replace(".cir", ".raw")), "AC Analysis")
+    freq = first["frequency"]
+    loop = tian_loop_gain(first["v(x)"], first["i(vinj)"], second["v(x)"], second["i(vinj)"])
+
+    expected = return_ratio(freq)
+    assert expected[0].real == pytest.approx(47.6, rel=1e-3)
+    np.testing.assert_allclose(loop, expected, rtol=1e-6)
+
+    dense = np.logspace(0, 8, 8001)
+    assert phase_margin(freq, loop) == pytest.approx(phase_margin(dense, return_ratio(dense)), abs=0.1)
+
+
+def test_two_pole_margin():
+    gain, pole1, pole2 = 1000, 1e3, 1e6
+    freq = np.logspace(0, 9, 1801)
+    s = 1j * freq
+    loop = gain / ((1 + s / pole1) * (1 + s / pole2))
+
+    # |T| = 1 is a quadratic in f^2
+    a, b, c = 1 / (pole1 * pole2) ** 2, 1 / pole1 ** 2 + 1 / pole2 ** 2, 1 - gain ** 2
+    crossing = math.sqrt((-b + math.sqrt(b * b - 4 * a * c)) / (2 * a))
+    expected = 180 - math.degrees(math.atan(crossing / pole1) + math.atan(crossing / pole2))
+    assert expected == pytest.approx(51.9, abs=0.1)
+    assert phase_margin(freq, loop) == pytest.approx(expected, abs=0.05)
+    assert loop_crossings(freq, loop)[0][0] == pytest.approx(crossing, rel=1e-3)
+
+
+def test_three_pole_loop_past_180_is_negative():
+    freq = np.logspace(0, 6, 1201)
+    loop = 100 / (1 + 1j * freq / 1e3) ** 3
+    crossing = math.sqrt(100 ** (2 / 3) - 1)
+    expected = 180 - 3 * math.degrees(math.atan(crossing))
+    assert expected == pytest.approx(-52.7, abs=0.1)
+    assert phase_margin(freq, loop) == pytest.approx(expected, abs=0.05)
+
+
+def test_margin_above_180_is_mirrored():
+    freq = np.logspace(0, 6, 601)
+    loop = 10 ** (2 - np.log10(freq)) * np.exp(1j * math.radians(60))
+    assert phase_margin(freq, loop) == pytest.approx(120, abs=1e-9)
+
+
+def two_crossing_loop(phase_first, phase_second):
+    """|T| falls through 0 dB at 100 Hz and again at 1 MHz, with the phase
+    flat at each crossing."""
+    freq = np.logspace(0, 7, 141)
+    x = np.log10(freq)
+    gain_db = np.interp(x, [1, 3, 4, 7], [20, -20, 20, -10])
+    phase = np.interp(x, [0, 3, 4, 7], [phase_first, phase_first, phase_second, phase_second])
+    return freq, 10 ** (gain_db / 20) * np.exp(1j * np.radians(phase))
+
+
+@pytest.mark.parametrize("phase_first, phase_second", [(-90, -130), (-130, -90)])
+def test_least_margin_over_two_crossings(phase_first, phase_second):
+    freq, loop = two_crossing_loop(phase_first, phase_second)
+    found = loop_crossings(freq, loop)
+    assert [f for f, _ in found] == pytest.approx([100, 1e6], rel=1e-9)
+    assert [m for _, m in found] == pytest.approx([180 + phase_first, 180 + phase_second], abs=1e-9)
+    assert phase_margin(freq, loop) == pytest.approx(50, abs=1e-9)
+
+
+def test_no_downward_crossing_raises():
+    freq = np.logspace(0, 6, 601)
+    with pytest.raises(MeasurementError, match="never falls"):
+        phase_margin(freq, 0.5 / (1 + 1j * freq / 1e3))
+    with pytest.raises(MeasurementError, match="never falls"):
+        phase_margin(freq, 1e-3 * (1 + 1j * freq / 10))
+
+
+# recovery after a step
+
+TONE, AMPLITUDE, REFERENCE, STEP = 1e3, 100e-6, 26.0, 10e-3
+
+
+def record(gain_db, sign, seed=1):
+    """Tone through a gain that varies in time, on an offset that jumps at
+    STEP and decays, sampled unevenly as a transient run would be."""
+    rng = np.random.default_rng(seed)
+    t = np.sort(np.concatenate((np.linspace(0, 60e-3, 3001), rng.uniform(0, 60e-3, 1000))))
+    offset = 1.65 + np.where(t >= STEP, sign * 1.0 * np.exp(-(t - STEP) / 8e-3), 0)
+    tone = AMPLITUDE * 10 ** (gain_db(t) / 20) * np.sin(2 * np.pi * TONE * t + 0.3)
+    return t, offset + tone
+
+
+@pytest.mark.parametrize("sign", [1, -1])
+def test_recovery_of_gain_step(sign):
+    back = STEP + 23.4e-3
+    t, v = record(lambda t: np.where((t >= STEP) & (t < back), REFERENCE - 6, REFERENCE), sign)
+    found = recovery_time(t, v, TONE, AMPLITUDE, STEP, REFERENCE)
+
+    # the period that holds the return reads out of band, so the answer is the next boundary
+    assert 23.4e-3 <= found <= 24.4e-3
+
+
+@pytest.mark.parametrize("sign", [1, -1])
+def test_recovery_of_exponential_gain(sign):
+    tau = 10e-3
+    t, v = record(lambda t: REFERENCE - 6 * np.exp(-np.clip(t - STEP, 0, None) / tau), sign)
+    found = recovery_time(t, v, TONE, AMPLITUDE, STEP, REFERENCE)
+    assert tau * math.log(6) <= found <= tau * math.log(6) + 1e-3
+
+
+def test_tone_gain_in_band():
+    t, v = record(lambda t: np.full_like(t, REFERENCE), 1)
+    starts, gains = tone_gains(t, v, TONE, AMPLITUDE, STEP)
+    assert len(starts) == 50
+    # the decaying offset is 1 V at the step
+    np.testing.assert_allclose(gains, REFERENCE, atol=0.06)
+    np.testing.assert_allclose(gains[20:], REFERENCE, atol=0.01)
+    assert recovery_time(t, v, TONE, AMPLITUDE, STEP, REFERENCE) == 0
+
+
+def test_never_recovers_raises():
+    t, v = record(lambda t: np.where(t >= STEP, REFERENCE - 3, REFERENCE), 1)
+    with pytest.raises(MeasurementError, match="last period"):
+        recovery_time(t, v, TONE, AMPLITUDE, STEP, REFERENCE)
+
+
+def test_short_record_raises():
+    t, v = record(lambda t: np.full_like(t, REFERENCE), 1)
+    with pytest.raises(MeasurementError, match="3 tone periods"):
+        recovery_time(t, v, TONE, AMPLITUDE, 56.5e-3, REFERENCE)
+
+
+# worst of several
+
+@pytest.mark.parametrize("values", [[0.3, 0.7], [0.7, 0.3]])
+def test_worst_of_two_offsets(values):
+    assert worst(values) == 0.7
+    assert worst(values, larger_is_worse=False) == 0.3
+
+
+@pytest.mark.parametrize("values", [[-12.0, 3.5, 1.0], [1.0, 3.5, -12.0]])
+def test_worst_keeps_sign(values):
+    assert worst(values) == 3.5
+    assert worst(values, larger_is_worse=False) == -12.0
+
+
+def test_worst_of_nothing_raises():
+    with pytest.raises(MeasurementError, match="no values"):
+        worst([])
+
+
+def test_worst_with_nan_raises():
+    with pytest.raises(MeasurementError, match="NaN"):
+        worst([0.4, float("nan")])
