@@ -1,0 +1,117 @@
+import math
+import subprocess
+import sys
+
+import numpy as np
+import pytest
+from scipy.optimize import brentq
+
+from conftest import CASES, ROOT
+
+GAIN, F_LOW, F_HIGH = 21.0, 100.0, 5e3
+VDD = 3.3
+
+
+def ascii_plot(plotname, names, rows, is_complex):
+    lines = ["Title: channel bench stand-in for the post-script tests",
+             "Date: Wed Dec 23 21:00:00  2026", f"Plotname: {plotname}",
+             f"Flags: {'complex' if is_complex else 'real'}", f"No. Variables: {len(names)}",
+             f"No. Points: {len(rows)}", "Variables:"]
+    lines += [f"\t{index}\t{name}\tvoltage" for index, name in enumerate(names)]
+    lines.append("Values:")
+    for point, row in enumerate(rows):
+        cells = [f"{value.real:.15e},{value.imag:.15e}" if is_complex else f"{value:.15e}"
+                 for value in row]
+        lines.append(f" {point}\t{cells[0]}")
+        lines += [f"\t{cell}" for cell in cells[1:]]
+        lines.append("")
+    return "\n".join(lines) + "\n"
+
+
+def band_pass(freq):
+    s = 2j * math.pi * freq
+    return GAIN * (s / (2 * math.pi * F_LOW)) / (1 + s / (2 * math.pi * F_LOW)) / \
+        (1 + s / (2 * math.pi * F_HIGH))
+
+
+@pytest.fixture
+def ac_run(tmp_path):
+    """An ac bench folder whose differential gain is a known first-order band-pass."""
+    freq = np.logspace(0, 7, 281)
+    rows = [(f, band_pass(f), 0.5 + 0j, -0.5 + 0j) for f in freq]
+    text = ascii_plot("Operating Point", ["v(out)"], [(VDD / 2 + 0.002,)], False)
+    text += ascii_plot("AC Analysis", ["frequency", "v(out)", "v(sp)", "v(sn)"], rows, True)
+    (tmp_path / "ac.raw").write_text(text)
+    (tmp_path / "run.log").write_text((CASES / "band_pass.log").read_text())
+    return tmp_path
+
+
+def post(folder, bench="ac"):
+    environment = {"SIGNOFF_DIR": str(folder), "SIGNOFF_VDD": str(VDD), "PATH": "/usr/bin:/bin"}
+    return subprocess.run([sys.executable, "-m", "nerveband.post", bench], cwd=ROOT,
+                          capture_output=True, text=True, env=environment)
+
+
+def figures(stdout):
+    found = {}
+    for line in stdout.splitlines():
+        name, _, value = line.partition(" = ")
+        found[name] = float(value)
+    return found
+
+
+def corners_below_peak():
+    """Both -3 dB points of band_pass below its own peak, which is a little under GAIN."""
+    peak_hz = math.sqrt(F_LOW * F_HIGH)
+    level = abs(band_pass(peak_hz)) / math.sqrt(2)
+    def excess(freq):
+        return abs(band_pass(freq)) - level
+    return brentq(excess, 1.0, peak_hz), brentq(excess, peak_hz, 1e7)
+
+
+def test_ac_figures_of_a_known_band_pass(ac_run):
+    result = post(ac_run)
+    assert result.returncode == 0, result.stderr
+    printed = figures(result.stdout)
+    expected_gain = 20 * math.log10(abs(band_pass(1e3)))
+    assert printed["gain_db"] == pytest.approx(expected_gain, abs=0.01)
+    f_low, f_high = corners_below_peak()
+    assert printed["f_low_hz"] == pytest.approx(f_low, rel=0.005)
+    assert printed["f_high_hz"] == pytest.approx(f_high, rel=0.005)
+
+
+def test_ac_fails_on_the_transient_fallback(ac_run):
+    (ac_run / "run.log").write_text((CASES / "op_fallback.log").read_text())
+    result = post(ac_run)
+    assert result.returncode == 1
+    assert result.stdout == ""
+    assert "transient fallback" in result.stderr
+
+
+def test_ac_fails_on_a_truncated_raw(ac_run):
+    raw = ac_run / "ac.raw"
+    raw.write_bytes(raw.read_bytes()[: len(raw.read_bytes()) * 2 // 3])
+    result = post(ac_run)
+    assert result.returncode == 1
+    assert result.stdout == ""
+
+
+def test_ac_fails_on_a_garbled_raw(ac_run):
+    raw = ac_run / "ac.raw"
+    raw.write_text(raw.read_text().replace("No. Points: 281", "No. Points: many"))
+    result = post(ac_run)
+    assert result.returncode == 1
+    assert result.stdout == ""
+
+
+def test_ac_fails_when_out_does_not_rest_at_vcm(ac_run):
+    raw = ac_run / "ac.raw"
+    raw.write_text(raw.read_text().replace(f"{VDD / 2 + 0.002:.15e}", f"{VDD / 2 + 0.2:.15e}", 1))
+    result = post(ac_run)
+    assert result.returncode == 1
+    assert result.stdout == ""
+    assert "from vcm" in result.stderr
+
+
+def test_unknown_bench_is_refused(ac_run):
+    assert post(ac_run, "nobench").returncode == 2
