@@ -24,8 +24,8 @@ vhold nn vcm 0
 
 * leakage on nn, from copies of xmsource and xmsink held off
 * keep them the size of the output devices. A whole unbiased servo was tried here, and its floating mirror nodes sent the operating point to the transient fallback.
-xleaksource leak_source vdd vdd vdd sg13_hv_pmos w=1u l=10u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
-xleaksink leak_sink vss vss vss sg13_hv_nmos w=1u l=10u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xleaksource leak_source vdd vdd vdd sg13_hv_pmos w=2u l=10u ng=2 as=0.68p ad=0.38p ps=5.36u pd=2.76u
+xleaksink leak_sink vss vss vss sg13_hv_nmos w=2u l=10u ng=2 as=0.68p ad=0.38p ps=5.36u pd=2.76u
 vleaksource leak_source vcm 0
 vleaksink leak_sink vcm 0
 
@@ -62,14 +62,17 @@ let linear_range_mv = min(low_side, high_side)
 let i_leak_source_pa = dc1.i(vleaksource)[0]*1e12
 let i_leak_sink_pa = dc1.i(vleaksink)[0]*1e12
 let i_supply_ua = dc1.i(vsupply)[0]*1e6
-* nominal c_s is six 57.5 um cmim units, 29.8 pF
-let f_low_est_hz = gm_zero/(2*pi*29.8e-12/21)
+* nominal c_s is six 70.7 um cmim units and their bottom plates to the shield, 46.5 pF
+let f_low_est_hz = gm_zero/(2*pi*46.5e-12/21)
+* out comes to rest where the servo's current is zero
+let rest_offset_mv = i_zero/gm_zero*1e3
 echo "gm_s_ns = $&gm_s_ns"
 echo "i_nn_max_pa = $&i_nn_max_pa"
 echo "i_nn_min_pa = $&i_nn_min_pa"
 echo "i_zero_pa = $&i_zero_pa"
 echo "linear_range_mv = $&linear_range_mv"
 echo "f_low_est_hz = $&f_low_est_hz"
+echo "rest_offset_mv = $&rest_offset_mv"
 echo "i_leak_source_pa = $&i_leak_source_pa"
 echo "i_leak_sink_pa = $&i_leak_sink_pa"
 echo "i_supply_ua = $&i_supply_ua"

@@ -20,6 +20,9 @@ cnext out vss 2p
 
 .nodeset v(out)={vdd/2} v(xch.nn)={vdd/2}
 
+* uic would start from the nodesets, which leave c_s charged to vdd/2
+.ic v(out)=0 v(xch.nn)=0
+
 .control
 set num_threads=1
 op

@@ -1,58 +1,64 @@
-* dc servo, degenerated gm on (vcm - out), 1:2400 current division into c_s
+* dc servo, gm on (vcm - out) divided 1:1120 into c_s
 
 .subckt servo vdd vss vbp vbpc out vcm nn
 
-* tail, a quarter of the bias unit for 0.25 uA
-xmtail tail_s vbp vdd vdd sg13_hv_pmos w=2u l=2u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
-xmtailc tail vbpc tail_s vdd sg13_hv_pmos w=2u l=1u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+* tail
+xmtail tail_s vbp vdd vdd sg13_hv_pmos w=1u l=2u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u  ; an eighth of the bias unit, about 140 nA
+xmtailc tail vbpc tail_s vdd sg13_hv_pmos w=1u l=1u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u  ; cascode matched to the bias branch
 
-* input pair, weak inversion so that vsg stays low at 2.7 V
-xmref dref vcm src_ref vdd sg13_hv_pmos w=24u l=2u ng=4 as=6.36p ad=4.56p ps=38.1u pd=25.5u
-xmsense dsense out src_sense vdd sg13_hv_pmos w=24u l=2u ng=4 as=6.36p ad=4.56p ps=38.1u pd=25.5u
+* input pair in its own well on tail
+xmref dref vcm tail tail sg13_hv_pmos w=20u l=10u ng=4 as=5.3p ad=3.8p ps=32.1u pd=21.5u  ; moderate inversion, i/gm about 50 mV for about 130 pA of output range
+xmsense dsense out tail tail sg13_hv_pmos w=20u l=10u ng=4 as=5.3p ad=3.8p ps=32.1u pd=21.5u  ; matches xmref
 
-* degeneration, 150 kohm a side, about 40% of gm_s's denominator with the body effect
-xrref_1 tail ref_mid vss rppd w=1u l=292u
-xrref_2 ref_mid src_ref vss rppd w=1u l=292u
-xrsense_1 tail sense_mid vss rppd w=1u l=292u
-xrsense_2 sense_mid src_sense vss rppd w=1u l=292u
-
-* keep-alive, about 6 nA into each diode from four 1u/10u in series
+* keep-alive, about 6 nA into each diode
 * an idle side would otherwise fall to fA when out sits at a rail, and its mirror chain then stalls the operating point at 0 C
-xmkeepref_1 keep_ref_1 vbp vdd vdd sg13_hv_pmos w=1u l=10u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xmkeepref_1 keep_ref_1 vbp vdd vdd sg13_hv_pmos w=1u l=10u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u  ; four in series for 1u/40u
 xmkeepref_2 keep_ref_2 vbp keep_ref_1 vdd sg13_hv_pmos w=1u l=10u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 xmkeepref_3 keep_ref_3 vbp keep_ref_2 vdd sg13_hv_pmos w=1u l=10u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 xmkeepref_4 dref vbp keep_ref_3 vdd sg13_hv_pmos w=1u l=10u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
-xmkeepsense_1 keep_sense_1 vbp vdd vdd sg13_hv_pmos w=1u l=10u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xmkeepsense_1 keep_sense_1 vbp vdd vdd sg13_hv_pmos w=1u l=10u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u  ; matches xmkeepref
 xmkeepsense_2 keep_sense_2 vbp keep_sense_1 vdd sg13_hv_pmos w=1u l=10u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 xmkeepsense_3 keep_sense_3 vbp keep_sense_2 vdd sg13_hv_pmos w=1u l=10u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 xmkeepsense_4 dsense vbp keep_sense_3 vdd sg13_hv_pmos w=1u l=10u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 
-* first division, 40:1 in identical 1u/10u fingers so that geometry sets the ratio
-xmdref dref dref vss vss sg13_hv_nmos w=40u l=10u ng=40 as=7.9p ad=7.6p ps=57.8u pd=55.2u
-xmdsense dsense dsense vss vss sg13_hv_nmos w=40u l=10u ng=40 as=7.9p ad=7.6p ps=57.8u pd=55.2u
-xmdivref pref dref vss vss sg13_hv_nmos w=1u l=10u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
-xmdivsense psense dsense vss vss sg13_hv_nmos w=1u l=10u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+* pair loads
+xmdref dref dref vss vss sg13_hv_nmos w=32u l=10u ng=32 as=6.38p ad=6.08p ps=46.8u pd=44.2u  ; 1u/10u fingers, the unit of every ratio below
+xmdsense dsense dsense vss vss sg13_hv_nmos w=32u l=10u ng=32 as=6.38p ad=6.08p ps=46.8u pd=44.2u  ; matches xmdref
 
-* source path, 60:1 in the same fingers, about 60 pA idle into nn
-xmpsense psense psense vdd vdd sg13_hv_pmos w=60u l=10u ng=60 as=11.7p ad=11.4p ps=85.4u pd=82.8u
-xmsource nn psense vdd vdd sg13_hv_pmos w=1u l=10u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+* source path, 1:80 then 1:14
+* five two-finger devices in series against 32 in parallel give 1:80 with no internal node at pA
+xmdivsense_1 divsense_1 dsense vss vss sg13_hv_nmos w=2u l=10u ng=2 as=0.68p ad=0.38p ps=5.36u pd=2.76u
+xmdivsense_2 divsense_2 dsense divsense_1 vss sg13_hv_nmos w=2u l=10u ng=2 as=0.68p ad=0.38p ps=5.36u pd=2.76u
+xmdivsense_3 divsense_3 dsense divsense_2 vss sg13_hv_nmos w=2u l=10u ng=2 as=0.68p ad=0.38p ps=5.36u pd=2.76u
+xmdivsense_4 divsense_4 dsense divsense_3 vss sg13_hv_nmos w=2u l=10u ng=2 as=0.68p ad=0.38p ps=5.36u pd=2.76u
+xmdivsense_5 psense dsense divsense_4 vss sg13_hv_nmos w=2u l=10u ng=2 as=0.68p ad=0.38p ps=5.36u pd=2.76u
+xmpsense psense psense vdd vdd sg13_hv_pmos w=28u l=10u ng=28 as=5.62p ad=5.32p ps=41.2u pd=38.6u  ; about 1 nA
+xmsource nn psense vdd vdd sg13_hv_pmos w=2u l=10u ng=2 as=0.68p ad=0.38p ps=5.36u pd=2.76u  ; two fingers keep the psense pole near 9 kHz
 
-* sink path, a 1:1 fold at the middle level, then 60:1 out of nn
-xmpref pref pref vdd vdd sg13_hv_pmos w=4u l=10u ng=4 as=1.06p ad=0.76p ps=8.12u pd=5.52u
-xmfold nsink pref vdd vdd sg13_hv_pmos w=4u l=10u ng=4 as=1.06p ad=0.76p ps=8.12u pd=5.52u
-xmnsink nsink nsink vss vss sg13_hv_nmos w=60u l=10u ng=60 as=11.7p ad=11.4p ps=85.4u pd=82.8u
-xmsink nn nsink vss vss sg13_hv_nmos w=1u l=10u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+* sink path, folded at full current, then the same 1:80 and 1:14
+xmcopy pref dref vss vss sg13_hv_nmos w=31u l=10u ng=31 as=6.04p ad=6.04p ps=44.1u pd=44.1u  ; 31 fingers against 32 cancel its channel-length modulation at about 2.7 V of drain
+xmpref pref pref vdd vdd sg13_hv_pmos w=32u l=10u ng=32 as=6.38p ad=6.08p ps=46.8u pd=44.2u  ; 32 fingers against the stack below, as xmdsense
+xmdivref_1 divref_1 pref vdd vdd sg13_hv_pmos w=2u l=10u ng=2 as=0.68p ad=0.38p ps=5.36u pd=2.76u  ; five in series, as on the source path
+xmdivref_2 divref_2 pref divref_1 vdd sg13_hv_pmos w=2u l=10u ng=2 as=0.68p ad=0.38p ps=5.36u pd=2.76u
+xmdivref_3 divref_3 pref divref_2 vdd sg13_hv_pmos w=2u l=10u ng=2 as=0.68p ad=0.38p ps=5.36u pd=2.76u
+xmdivref_4 divref_4 pref divref_3 vdd sg13_hv_pmos w=2u l=10u ng=2 as=0.68p ad=0.38p ps=5.36u pd=2.76u
+xmdivref_5 nsink pref divref_4 vdd sg13_hv_pmos w=2u l=10u ng=2 as=0.68p ad=0.38p ps=5.36u pd=2.76u
+xmnsink nsink nsink vss vss sg13_hv_nmos w=28u l=10u ng=28 as=5.62p ad=5.32p ps=41.2u pd=38.6u  ; about 1 nA
+xmsink nn nsink vss vss sg13_hv_nmos w=2u l=10u ng=2 as=0.68p ad=0.38p ps=5.36u pd=2.76u  ; two fingers keep the nsink pole near 9 kHz
 
-* c_s, six 5 pF units, bottom plates on vcm
-xcs_1 nn vcm cap_cmim w=57.5u l=57.5u
-xcs_2 nn vcm cap_cmim w=57.5u l=57.5u
-xcs_3 nn vcm cap_cmim w=57.5u l=57.5u
-xcs_4 nn vcm cap_cmim w=57.5u l=57.5u
-xcs_5 nn vcm cap_cmim w=57.5u l=57.5u
-xcs_6 nn vcm cap_cmim w=57.5u l=57.5u
+* c_s, six 7.5 pF units
+* top plates go on vcm, so that the 55 mOhm series resistor of the cap_cmim model sits on a driven node. With top plates on nn, every unit hung a floating node on nn, and the channel's operating point fell back to a transient in some mismatch samples.
+xcs_1 vcm nn cap_cmim w=70.7u l=70.7u
+xcs_2 vcm nn cap_cmim w=70.7u l=70.7u
+xcs_3 vcm nn cap_cmim w=70.7u l=70.7u
+xcs_4 vcm nn cap_cmim w=70.7u l=70.7u
+xcs_5 vcm nn cap_cmim w=70.7u l=70.7u
+xcs_6 vcm nn cap_cmim w=70.7u l=70.7u
 
-* bottom-plate and wire loads, estimated until extracted
-xcbp vcm vss cparasitic c=340f  ; 19,800 um2 of plate at about 17 af/um2
+* plate and wire loads, estimated until extracted
+* the bottom plates on nn must sit over a metal4 plate tied to vcm, so that the substrate does not couple into nn
+xcbp nn vcm cparasitic c=1.5p  ; 30,000 um2 of bottom plate over the shield at about 50 aF/um2
+xcshield vcm vss cparasitic c=600f  ; shield to substrate at about 20 aF/um2
 xcwnn nn vss cparasitic c=30f
 xcwtail tail vss cparasitic c=10f
 xcwref dref vss cparasitic c=10f

@@ -1,0 +1,105 @@
+Design failures
+===============
+
+Each failure met while the channel was designed, with its cause and the fix. Runs
+are ``signoff sim`` of the named bench unless another run is given.
+
+Bias cascode resistor an order too small
+   The first cascode resistor was drawn as 76 um of 1 um rppd for 200 kOhm. rppd
+   is about 260 Ohm a square, so it gave 20 kOhm and the reference device had
+   almost no Vds (``bias``). The resistor was redrawn from the measured sheet
+   value.
+
+Main tail devices short of headroom
+   With 150 kOhm in the bias block the main tail devices sat at 0.15 V of Vds,
+   8 to 13 mV below the 50 mV margin over Vdsat that the slow-corner headroom case
+   needs (``headroom``). The resistor is now 260 kOhm (l=1000u), which gives 55 to
+   79 mV over the three corners with the cascodes still 176 mV clear at slow.
+
+Low open-loop gain from the mirror load
+   A load of two w=2u devices in series had 0.51 V of Vdsat against an o1 level
+   of 0.66 V set by the driver's Vgs, so the output side was in triode and A0 was
+   73 dB. The load devices were widened to w=8u, which gives 95 to 99 dB.
+
+Too little loop gain at 100 kHz
+   The plan's 2.4 pF Cc with 30 kOhm of degeneration gave a 1.3 MHz GBW and a
+   loop gain of only 12 to 14 at 100 kHz with the divider, so the DDA would have
+   shaped the upper corner. The degeneration was cut to 20 kOhm across each pair,
+   Cc to 1.2 pF and the second stage raised to 10 uA. T at 100 kHz is now 19.7 to
+   20.6.
+
+Phase margin of 52.7 deg at the fast corner
+   With Rz at 26 kOhm its zero sat well above the crossover. Rz is 51 kOhm, and
+   the follower margin at fast became 66.7 deg (``dda_open_loop``,
+   ``stability``). The margin now depends on that zero, which moves with rppd.
+
+Servo transconductance low from body effect
+   With 210 kOhm of degeneration Gm_s came out at 0.73 nS, because the body
+   effect makes the resistor count about 1.5 times its value. 150 kOhm gives
+   0.86 nS (``servo_dc``).
+
+Servo mirror chain starving at a rail
+   With out at a rail the idle division chain fell to femtoamperes and the
+   operating point failed at 0 C. Each mirror diode now takes a keep-alive current
+   of about 6 nA from a stack of four long PMOS on vbp.
+
+Channel operating point from the transient fallback
+   In some mismatch samples of the first servo (one of ten in ``ac`` at tt, two
+   of ten at fast, and the offset bench at tt itself) Newton, gmin and source
+   stepping all failed and ngspice handed a 10 us transient state to the
+   small-signal analyses, with out 325 mV from vcm and the servo still slewing.
+   The post scripts refused these runs as intended (design review R10). Deck
+   options (abstol, gmin, iteration and stepping counts, other nodesets) fixed
+   nothing. The cause was in the circuit. The cap_cmim model puts a series
+   resistor and an internal node on its top-plate side, so six units with their
+   top plates on nn hung six floating nodes on a node that carries picoamperes.
+   C_s now has its top plates on vcm and its bottom plates on nn, over a metal4
+   plate tied to vcm that the layout must draw.
+
+Servo degeneration resistors singular in Newton
+   With rppd legs in the servo's pair Newton reported a singular matrix at the
+   legs' midpoint, while ideal resistors converged. The pair now runs in moderate
+   inversion without degeneration (20u/10u), and Gm_s stays within 1.16 to
+   1.36 nS over the corners.
+
+Picoampere stacks in the servo's division
+   Series stacks that carried 50 pA upset gmin stepping and gave more fallbacks,
+   at tt nominal too. The division now steps 1:80 in series-parallel stacks at
+   about 1 nA and then 1:14 into two-finger output devices, so only nn carries
+   picoamperes.
+
+Servo offset from fold leakage and length modulation
+   At the fast corner a 16-finger PMOS drain at 3.4 V of reverse bias leaked
+   69 pA into a 1 nA fold node, about 6 mV of out's resting offset, and the fold
+   mirror's length modulation added 2.3 mV more. The fold is now taken at the
+   full 76 nA pair current, with 31 fingers against 32 to cancel the length
+   modulation. The systematic current is under 0.1 pA at every corner.
+
+Servo output pole lifting the midband gain
+   Eight-finger output devices at 65 pA put a 2.2 kHz pole in Gm_s. It raised
+   the 1 kHz gain by about 0.2 dB and cut the upper corner to 3.84 kHz at slow.
+   Two-finger outputs move that pole to 8.8 kHz.
+
+Startup bench starting from the nodesets
+   With ``uic`` ngspice loads the nodesets as initial node voltages, so C_s
+   started charged to vdd/2 while vcm started at 0 V, and with the new C_s the
+   tone never came back in band. The deck now sets ``.ic`` on out and nn at 0 V,
+   the state of a real power-up.
+
+Noise shares counted twice
+   With ``set noiseall`` ngspice gives each device's total noise and then each
+   of its sources under the total's name with a suffix. Summing every vector
+   counted each device twice, and the shares added up to more than the total.
+   Only the totals are summed now, and the noise post script checks that they
+   add up to the output noise.
+
+Noise contributions missing
+   ngspice keeps the per-device noise vectors only when the ``noise`` command is
+   given a points-per-summary count. The noise deck gives 1, which also writes a
+   summary for each point into the log.
+
+Tone gain biased by a settling offset
+   A window fit of sin, cos, a constant and a slope let the curvature of an
+   offset that decays from 1 V (8 ms) read 0.57 dB high five periods after the
+   step. A quadratic term was added to each window's fit, which brings that
+   under 0.06 dB.

@@ -1,0 +1,88 @@
+# gavdda-nerve-band
+
+gavdda-nerve-band is the recording channel of an implantable nerve-interface chip,
+in IHP SG13G2 with sg13_hv devices. It amplifies the difference between two
+electrodes by 26 dB from about 100 Hz to 5 kHz with under 14 uVrms of input
+noise, from a 2.7 to 3.6 V supply over 0 to 70 C.
+
+The channel is a band-pass amplifier built on a differential difference amplifier
+(DDA) whose output is A((pp - pn) - (np - nn)). The electrodes drive pp and pn, a
+divider on the output drives np, and a DC servo drives nn. The upper corner is set
+by an rppd and cap_cmim network in the divider (R2 with C2 across it, R1 to vcm)
+and not by the DDA's gain-bandwidth, so the band holds against bias, process and
+temperature. The servo integrates vcm - out onto C_s, which sets the lower corner
+and absorbs the electrodes' DC offset.
+
+```
+ inp --[electrode]--+                          +-------------+----- out (2 pF next stage)
+                    |    +----------------+    |             |
+                    +----| pp             |    |       R2 || C2   rppd, cap_cmim
+ inn --[electrode]-------| pn     DDA     |----+             |
+                         | np             |<------------ tap-+
+            +----------->| nn             |                  R1   rppd
+            |            +----------------+                  |
+            |                                                vcm
+            +--- nn <--- servo: Gm_s on (vcm - out), 1:2400 division, C_s to vcm
+ iref (1 uA out of the pin) --- bias: cascode PMOS mirror ---> vbp, vbpc
+```
+
+## Results
+
+Schematic figures of the transistor channel, from `signoff sim signoff/channel.toml
+BENCH --corner C` run on 2026-12-23 (the worst of ten fixed-seed mismatch samples
+where a row takes them). Nothing is drawn or extracted yet, and the Python model
+is not built, so no figure here is extracted or model.
+
+| Row | Limit | tt | slow | fast |
+|---|---|---|---|---|
+| Midband gain at 1 kHz | 25 to 27 dB | 26.61 | 26.52 | 26.69 |
+| Upper -3 dB corner | 3.5 to 7 kHz | 4.93 | 4.11 | 5.98 |
+| Lower -3 dB corner | 30 to 300 Hz | 94.6 | 83.0 | 104.3 |
+| Input noise, 100 Hz to 5 kHz | at most 14 uVrms | 7.63 | 7.39 | 8.09 |
+| Phase margin, full feedback, 2 pF | at least 55 deg | 73.5 | 78.4 | 66.7 |
+| Gain drop at +-50 mV electrode offset | at most 1 dB | see pending | 0.027 | 0.039 |
+| Power at 3.3 V, 27 C | at most 100 uW | 65.2 | 65.0 | 65.1 |
+| Recovery from a 50 mV offset step | at most 40 ms | 1 | 1 | 1 |
+| Power-up until the tone is in band | at most 1000 ms | 1 | 1 | 1 |
+| CMRR at 1 kHz, mismatch (stretch) | at least 70 dB | see pending | 87.2 | see pending |
+| PSRR from vdd at 1 kHz (stretch) | at least 50 dB | 86.8 | 87.8 | 85.8 |
+| PSRR from vss at 1 kHz (stretch) | at least 50 dB | 54.8 | 55.4 | 54.1 |
+
+Recovery and power-up are resolved to one tone period (1 ms). out stays inside
+its swing through a 50 mV step at every corner, so the tone is back in band one
+period after the step while the servo is still moving nn. What is not met or not
+built yet is listed in `signoff/pending`.
+
+## Tools
+
+The project needs these on the machine:
+
+- `signoff`, the sign-off command. It runs the benches at every corner and holds
+  each figure to the specification. Only a last line of SIGNOFF PASS is signed
+  off. SIGNOFF OPEN means that everything that failed is on the pending list.
+- ngspice 45 with the IHP SG13G2 kit under `$PDK_ROOT/ihp-sg13g2`.
+- KLayout, for the layout that comes later.
+- Python 3 with numpy, scipy and pytest, which `make setup` installs.
+
+## Use
+
+Two commands do all the set-up on a fresh machine:
+
+```
+make tt      # the channel benches at the typical corner, one line each
+make test    # the measurement tests, signoff run on each configuration, the pending list
+```
+
+`.ci/run` calls `make test`. `make blocks` runs the block benches (bias, first
+stage, open-loop DDA, headroom, servo sweep and sign) at the three corners.
+
+## Files
+
+| Folder | Holds |
+|---|---|
+| netlist/ | The block subcircuits (bias, dda_first_stage, dda_second_stage, dda, feedback, servo) and channel.spice, which only wires them. |
+| bench/ | The ngspice decks, the electrode model and the supply fixture. |
+| nerveband/ | The raw-file reader, the measurements and the post scripts of the channel benches. |
+| signoff/ | channel.toml, the locked channel.limits.toml and the pending list. |
+| tests/ | pytest for the measurements, inputs in tests/cases and planted faults in tests/faults. |
+| doc/ | The design review table and the design failures. |
