@@ -35,8 +35,8 @@ are schematic, from ``signoff sim signoff/channel.toml BENCH --corner C`` runs o
        ratio, and nn is weighted like the electrodes. With 10 pF and 84 pA the
        servo alone gives 8 to 12 uVrms.
      - high
-     - C_s is 29.8 pF and each output branch idles near 60 pA. The servo's share
-       is 3.4 uVrms at tt and 3.8 uVrms at fast.
+     - C_s is 46.5 pF and each output device idles near 70 pA. The servo's
+       share is 2.45 uVrms at tt and 2.73 uVrms at fast.
      - ``noise`` prints servo_noise_uvrms at every corner.
    * - R3
      - nn is a non-inverting input of the DDA, so a servo that integrates
@@ -96,10 +96,11 @@ are schematic, from ``signoff sim signoff/channel.toml BENCH --corner C`` runs o
      - medium
      - Every post script fails on ngspice's 'Transient op started' line, the
        channel benches set .nodeset on out and nn, and the servo is
-       characterised by a .dc sweep with nn held.
-     - ``test_spicelog.py`` feeds a fallback log to a post script and expects
-       it to fail. The fallback was seen in mismatch samples of the first cut
-       (see the failures).
+       characterised by a .dc sweep with nn held. The fallback was met in the
+       first servo and removed at its cause (C_s's top plates now on vcm).
+     - ``test_spicelog.py`` and ``test_post.py`` feed a fallback log to a post
+       script and expect it to fail. Every channel bench at the three corners
+       and in its mismatch samples now converges by Newton.
    * - R11
      - out follows vcm one to one, so with vcm at vdd/2 the supply reaches out
        at -6 dB whatever the amplifier does.
@@ -107,3 +108,54 @@ are schematic, from ``signoff sim signoff/channel.toml BENCH --corner C`` runs o
      - out is defined against vcm and the next stage samples out - vcm. The psrr
        bench holds vcm quiet.
      - ``psrr`` (psrr_vdd_db and psrr_vss_db).
+
+Servo change
+------------
+
+The second servo changed the plan's servo (C_s of 46.5 pF with its bottom plates
+on nn, an undegenerated pair, a 1:1120 division), so it was reviewed in the same
+way by hand calculation. No finding makes a row fail at any corner.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 28 8 34 25
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix as built, or the reason for none
+     - Covered by
+   * - S1
+     - Each channel holds 41,400 um2 of MIM, so the later four-channel array
+       would use about 95% of the kit's recommended MIM area for a whole chip
+       (MIM.gR), with little left for its slope ADCs.
+     - medium
+     - None yet. The channel's area is reported and not limited, and the larger
+       C_s buys its noise and convergence margins. The array's plan must either
+       take this MIM budget or return to 30 pF with 1:21 output mirrors, which
+       keeps f_L near 92 Hz at about 2.9 uVrms of servo noise.
+     - The area report of the datasheet, which is pending.
+   * - S2
+     - PSRR from vss and the substrate isolation of nn rest on a metal4 plate
+       under C_s that exists only as estimated loads. Without it the vss
+       rejection falls to 38 to 45 dB.
+     - low
+     - The plate is a requirement of the servo's layout, stated in the netlist
+       and the README. The estimates were corrected to 2.1 pF from nn to the
+       plate, 0.3 pF from the plate to the substrate and 50 fF of fringe on nn,
+       which gives 56.2 dB at tt.
+     - ``psrr`` at every corner. The drawn plate waits for the servo's layout.
+   * - S3
+     - ``servo_dc`` works out f_low_est_hz with the nominal C_s at every corner,
+       about 10% off at slow and fast in opposite directions.
+     - low
+     - The figure gates nothing. The model will take Gm_s and the corner's C_s,
+       not this estimate, and is compared with ``ac`` f_low_hz.
+     - The model bench, which is pending.
+   * - S4
+     - Gm_s now falls by about 15% from slow to fast instead of being held by a
+       resistor.
+     - low
+     - None needed. f_L stays within 83 to 99 Hz over the corners and mismatch
+       samples, inside 30 to 300 Hz.
+     - ``ac`` at every corner and its mismatch samples.

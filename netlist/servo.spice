@@ -57,9 +57,9 @@ xcs_6 vcm nn cap_cmim w=70.7u l=70.7u
 
 * plate and wire loads, estimated until extracted
 * the bottom plates on nn must sit over a metal4 plate tied to vcm, so that the substrate does not couple into nn
-xcbp nn vcm cparasitic c=1.5p  ; 30,000 um2 of bottom plate over the shield at about 50 aF/um2
-xcshield vcm vss cparasitic c=600f  ; shield to substrate at about 20 aF/um2
-xcwnn nn vss cparasitic c=30f
+xcbp nn vcm cparasitic c=2.1p  ; 31,000 um2 of bottom plate, 0.54 um of oxide to the metal4 shield, about 67 af/um2
+xcshield vcm vss cparasitic c=300f  ; metal4 shield about 4.3 um over the substrate, about 9 af/um2
+xcwnn nn vss cparasitic c=50f  ; wire and the shield's edge fringe, which the layout must keep under 50 ff
 xcwtail tail vss cparasitic c=10f
 xcwref dref vss cparasitic c=10f
 xcwsense dsense vss cparasitic c=10f
