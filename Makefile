@@ -1,3 +1,5 @@
+SHELL := /bin/bash
+.SHELLFLAGS := -o pipefail -c
 PYTHON ?= python3
 CONFIGS := $(wildcard signoff/*.toml)
 LOCKED := $(wildcard signoff/*.limits.toml)
@@ -34,4 +36,4 @@ pending:
 	@echo "== signoff/pending"
 	@cat signoff/pending
 
-test: setup pytest signoff pending
+test: setup pytest blocks signoff pending

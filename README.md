@@ -28,36 +28,39 @@ and absorbs the electrodes' DC offset.
 
 ## Results
 
-Schematic figures of the transistor channel, from the runs of `signoff sim
-signoff/channel.toml BENCH --corner C` made on 2026-12-23 at the commit that
-introduced the second servo. Nothing is drawn or extracted yet, and the Python
-model is not built, so no figure here is extracted or model.
+Schematic figures of the transistor channel, from the `signoff run
+signoff/channel.toml` that `.ci/run` made on a clean clone on 2026-12-23
+(build/signoff/channel/spec/values.csv). Mismatch rows take ten fixed-seed
+samples at tt. Nothing is drawn or extracted yet, and the Python model is not
+built, so no figure here is extracted or model.
 
 | Row | Limit | tt | slow | fast |
 |---|---|---|---|---|
-| Midband gain at 1 kHz | 25 to 27 dB | 26.59 | 26.51 | 26.65 |
-| Midband gain, ten mismatch samples | 25 to 27 dB | 26.48 to 26.64 | 26.40 to 26.56 | 26.54 to 26.70 |
+| Midband gain at 1 kHz | 25 to 27 dB | 26.58 | 26.50 | 26.65 |
+| Midband gain, mismatch samples | 25 to 27 dB | 26.47 to 26.64 | | |
 | Upper -3 dB corner | 3.5 to 7 kHz | 4.88 | 4.09 | 5.90 |
-| Lower -3 dB corner | 30 to 300 Hz | 92.0 | 87.9 | 92.5 |
-| Input noise, 100 Hz to 5 kHz | at most 14 uVrms | 7.24 | 7.06 | 7.64 |
+| Lower -3 dB corner | 30 to 300 Hz | 90.8 | 86.7 | 91.3 |
+| Input noise, 100 Hz to 5 kHz | at most 14 uVrms | 7.23 | 7.05 | 7.63 |
 | Phase margin, full feedback, 2 pF | at least 55 deg | 73.5 | 78.2 | 66.5 |
-| Gain drop at +-50 mV electrode offset | at most 1 dB | 0.023 | 0.020 | 0.028 |
-| Gain drop, ten mismatch samples, worst | at most 1 dB | 0.052 | 0.048 | 0.056 |
+| Gain drop at +-50 mV electrode offset | at most 1 dB | 0.023 | 0.019 | 0.028 |
+| Gain drop, mismatch samples, worst | at most 1 dB | 0.052 | | |
 | Power at 3.3 V, 27 C | at most 100 uW | 64.9 | 64.8 | 65.0 |
 | Recovery from a 50 mV offset step | at most 40 ms | 1 | 1 | 1 |
 | Power-up until the tone is in band | at most 1000 ms | 1 | 1 | 1 |
-| CMRR at 1 kHz, mismatch, worst (stretch) | at least 70 dB | 90.2 | 87.2 | 90.2 |
-| PSRR from vdd at 1 kHz (stretch) | at least 50 dB | 86.4 | 87.0 | 85.7 |
-| PSRR from vss at 1 kHz (stretch) | at least 50 dB | 58.8 | 59.5 | 58.1 |
+| CMRR at 1 kHz, mismatch samples, worst (stretch) | at least 70 dB | 90.2 | | |
+| PSRR from vdd at 1 kHz (stretch) | at least 50 dB | 86.5 | 87.1 | 85.8 |
+| PSRR from vss at 1 kHz (stretch) | at least 50 dB | 56.2 | 56.7 | 55.7 |
 
 Recovery and power-up are resolved to one tone period (1 ms). out stays inside
 its swing through a 50 mV step at every corner, so the tone is back in band one
-period after the step while the servo is still moving nn. out rests within 5.1 mV
-of vcm in every mismatch sample (offset bench, sigma 2.2 to 2.4 mV).
+period after the step while the servo is still moving nn. In the same
+run's ten mismatch samples of the offset bench, out rests between -2.6 and
++4.9 mV from vcm at 0 and +-50 mV of electrode offset (sigma 2.3 mV at zero
+offset), against the bench's 30 mV check.
 
 The servo's C_s has its bottom plates on nn, so the layout must draw a metal4
 plate tied to vcm under them. The schematic carries that plate's estimated
-loads. Without it the PSRR from vss falls to about 38 dB. What is not met or not
+loads. Without it the PSRR from vss fell to 38 dB in a design run. What is not met or not
 built yet is listed in `signoff/pending`.
 
 ## Tools
