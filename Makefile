@@ -1,5 +1,3 @@
-SHELL := /bin/bash
-.SHELLFLAGS := -o pipefail -c
 PYTHON ?= python3
 CONFIGS := $(wildcard signoff/*.toml)
 LOCKED := $(wildcard signoff/*.limits.toml)
@@ -15,12 +13,14 @@ setup:
 # channel benches at the typical corner, one table
 tt: setup
 	@for bench in $(CHANNEL_BENCHES); do \
-	  signoff sim signoff/channel.toml $$bench --corner tt | head -n 1 || exit 1; \
+	  out=$$(signoff sim signoff/channel.toml $$bench --corner tt) || { echo "$$out"; exit 1; }; \
+	  echo "$$out" | sed -n 1p; \
 	done
 
 blocks: setup
 	@for corner in tt slow fast; do for bench in $(BLOCK_BENCHES); do \
-	  signoff sim signoff/channel.toml $$bench --corner $$corner | head -n 1 || exit 1; \
+	  out=$$(signoff sim signoff/channel.toml $$bench --corner $$corner) || { echo "$$out"; exit 1; }; \
+	  echo "$$out" | sed -n 1p; \
 	done; done
 
 pytest:
