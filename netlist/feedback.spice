@@ -1,4 +1,5 @@
 * feedback divider, 1/beta = 1 + r2/r1 = 21, upper corner from r2 c2
+* typed out by make_feedback.py, edit that and run it again
 
 .subckt feedback out tap vcm vss
 

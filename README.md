@@ -90,7 +90,7 @@ stage, open-loop DDA, headroom, servo sweep and sign) at the three corners.
 
 | Folder | Holds |
 |---|---|
-| netlist/ | The block subcircuits (bias, dda_first_stage, dda_second_stage, dda, feedback, servo) and channel.spice, which only wires them. |
+| netlist/ | The block subcircuits (bias, dda_first_stage, dda_second_stage, dda, feedback, servo) and channel.spice, which only wires them. feedback.spice is typed out by make_feedback.py, and a test holds the two equal. |
 | bench/ | The ngspice decks, the electrode model and the supply fixture. |
 | nerveband/ | The raw-file reader, the measurements and the post scripts of the channel benches. |
 | signoff/ | channel.toml, the locked channel.limits.toml and the pending list. |
