@@ -87,12 +87,12 @@ def device_totals(spectrum):
              if name.startswith("onoise_") and name != "onoise_spectrum"]
     known = set(names)
     return [name for name in names
-            if not any(name.startswith(other + "_") for other in known if other != name)]
+            if not any(name[:cut] in known for cut in range(len(name)) if name[cut] == "_")]
 
 
-def share_uvrms(spectrum, freq, gain_squared, part):
+def share_uvrms(spectrum, totals, freq, gain_squared, part):
     """Input-referred rms of the devices whose noise names hold `part`."""
-    names = [name for name in device_totals(spectrum) if part in name]
+    names = [name for name in totals if part in name]
     if not names:
         raise BenchError(f"no noise contributions under '{part}' in the noise plot")
     density_squared = sum(spectrum[name] ** 2 for name in names)
@@ -105,13 +105,14 @@ def noise():
     spectrum = plots_of(plots, "Noise Spectral Density Curves", 1)[0]
     freq = spectrum["frequency"].real
     gain_squared = (spectrum["onoise_spectrum"] / spectrum["inoise_spectrum"]) ** 2
-    whole = sum(spectrum[name] ** 2 for name in device_totals(spectrum))
+    totals = device_totals(spectrum)
+    whole = sum(spectrum[name] ** 2 for name in totals)
     if not np.allclose(whole, spectrum["onoise_spectrum"] ** 2, rtol=1e-3):
         raise BenchError("the devices' noise does not add up to the total output noise")
     figure("noise_uvrms", integrated_noise(freq, spectrum["inoise_spectrum"], *BAND_HZ) * 1e6)
-    figure("servo_noise_uvrms", share_uvrms(spectrum, freq, gain_squared, ".xch.xservo."))
-    figure("load_noise_uvrms", share_uvrms(spectrum, freq, gain_squared, ".xch.xdda.x1.xl"))
-    figure("divider_noise_uvrms", share_uvrms(spectrum, freq, gain_squared, ".xch.xfb."))
+    figure("servo_noise_uvrms", share_uvrms(spectrum, totals, freq, gain_squared, ".xch.xservo."))
+    figure("load_noise_uvrms", share_uvrms(spectrum, totals, freq, gain_squared, ".xch.xdda.x1.xl"))
+    figure("divider_noise_uvrms", share_uvrms(spectrum, totals, freq, gain_squared, ".xch.xfb."))
     sweep = plots_of(plots, "AC Analysis", 1)[0]
     density_1k = np.interp(math.log10(TONE_HZ), np.log10(freq), spectrum["inoise_spectrum"])
     figure("noise_1k_nv_rthz", density_1k * 1e9)
