@@ -1,4 +1,5 @@
-PYTHON ?= python3
+VENV := build/venv
+PYTHON := $(VENV)/bin/python
 CONFIGS := $(wildcard signoff/*.toml)
 LOCKED := $(wildcard signoff/*.limits.toml)
 RUNS := $(filter-out $(LOCKED),$(CONFIGS))
@@ -7,8 +8,13 @@ BLOCK_BENCHES := bias first_stage dda_open_loop headroom servo_dc servo_sign
 
 .PHONY: setup tt blocks test pytest signoff pending
 
-setup:
-	$(PYTHON) -m pip install --quiet -r requirements.txt
+# a venv of its own, because an externally managed python refuses pip
+setup: $(VENV)/.installed
+
+$(VENV)/.installed: requirements.txt
+	python3 -m venv $(VENV)
+	$(PYTHON) -m pip install --quiet --disable-pip-version-check -r requirements.txt
+	touch $@
 
 # channel benches at the typical corner, one table
 tt: setup

@@ -1,6 +1,6 @@
 """Figures of the channel benches, read from the raw file that each deck writes.
 
-Run from the project's root as `python3 -m nerveband.post BENCH` after the deck,
+Run from the project's root as `build/venv/bin/python -m nerveband.post BENCH` after the deck,
 with SIGNOFF_DIR and SIGNOFF_VDD set as signoff sets them.
 """
 import math
@@ -214,7 +214,7 @@ BENCHES = {function.__name__: function for function in
 
 def main(argv):
     if len(argv) != 2 or argv[1] not in BENCHES:
-        print(f"usage: python3 -m nerveband.post {{{','.join(BENCHES)}}}", file=sys.stderr)
+        print(f"usage: python -m nerveband.post {{{','.join(BENCHES)}}}", file=sys.stderr)
         return 2
     try:
         BENCHES[argv[1]]()
