@@ -1,6 +1,6 @@
-channel power-up, supply, reference and vcm ramped from zero in 100 us
+channel power-up, supply, reference and vcm ramped from zero in 100 us, with and without an electrode offset
 
-* dc values give the settled ac gain; the ramps drive the transient from zero
+.param offsetv=0
 vdd vdd 0 dc {vdd} pwl(0 0 100u {vdd})
 vss vss 0 0
 iref iref vss dc 1u pwl(0 0 100u 1u)
@@ -11,8 +11,10 @@ rvcm vcmq vcm 1k
 .include bench/electrode.spice
 .include netlist/channel.spice
 
+* tone over a dc electrode offset that is there from the start
 vsn sn vcm dc 0
-vsp sp sn dc 0 ac 1 sin(0 100u 1k)
+voffset sx sn dc {offsetv}
+vsp sp sx dc 0 ac 1 sin(0 100u 1k)
 xep sp inp electrode
 xen sn inn electrode
 xch vdd vss iref vcm inp inn out channel
@@ -29,8 +31,12 @@ op
 write startup.raw v(out) v(xch.nn)
 set appendwrite
 ac lin 3 900 1.1k
-write startup.raw v(out) v(sp) v(sn)
-tran 5u 100m uic
-write startup.raw v(out) v(xch.nn) v(vdd)
+write startup.raw v(out) v(sp) v(sx)
+foreach offset 0 0.05 -0.05
+  alterparam offsetv = $offset
+  reset
+  tran 5u 100m uic
+  write startup.raw v(out) v(xch.nn) v(vdd)
+end
 .endc
 .end

@@ -1,9 +1,10 @@
 Design review
 =============
 
-The plan was reviewed before design work by hand calculation of concrete cases
-(headroom, range, stability and start-up at the worst corner, with real loads and
-parasitics, and the budgets). Each finding below is a case that failed on the plan
+The plan was reviewed before design work by working concrete cases through it step
+by step (headroom, range, stability and start-up at the worst corner, with real
+loads and parasitics) and by recomputing its budgets. No simulation was run for
+this review. Each finding below is a case that failed on the plan
 as first written. The fix is the one built in the first transistor channel, and
 the last column names the bench or test whose run covers it. Figures quoted here
 are schematic, from ``signoff sim signoff/channel.toml BENCH --corner C`` runs of
@@ -114,7 +115,7 @@ Servo change
 
 The second servo changed the plan's servo (C_s of 46.5 pF with its bottom plates
 on nn, an undegenerated pair, a 1:1120 division), so it was reviewed in the same
-way by hand calculation. No finding makes a row fail at any corner.
+way, by working concrete cases through the changed servo. No finding makes a row fail at any corner.
 
 .. list-table::
    :header-rows: 1

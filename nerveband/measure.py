@@ -138,11 +138,11 @@ def phase_margin(freq, T):
     return min(margin for _, margin in found)
 
 
-def tone_gains(t, v, f_tone, amp_in, t_start):
-    """(window start, gain in dB) of the tone in each whole period from t_start.
+def _period_fits(t, v, f_tone, t_start):
+    """(window start, tone amplitude, level at the window's centre) of each whole period from t_start.
 
     Each window is fitted with sin, cos and a quadratic, so a settling offset
-    does not leak into the tone's amplitude.
+    does not leak into the tone's amplitude, nor the tone into the level.
     """
     t = np.asarray(t, dtype=float)
     v = np.asarray(v, dtype=float)
@@ -155,7 +155,8 @@ def tone_gains(t, v, f_tone, amp_in, t_start):
 
     omega = 2 * math.pi * f_tone
     starts = t_start + period * np.arange(count)
-    gains = []
+    amplitudes = []
+    levels = []
     for start in starts:
         window = (t >= start) & (t <= start + period)
         if np.count_nonzero(window) < 8:
@@ -165,8 +166,15 @@ def tone_gains(t, v, f_tone, amp_in, t_start):
         basis = np.column_stack((np.sin(omega * time), np.cos(omega * time),
                                  np.ones_like(time), centred, centred ** 2))
         fit = np.linalg.lstsq(basis, v[window], rcond=None)[0]
-        gains.append(20 * math.log10(math.hypot(fit[0], fit[1]) / amp_in))
-    return starts, np.array(gains)
+        amplitudes.append(math.hypot(fit[0], fit[1]))
+        levels.append(fit[2])
+    return starts, np.array(amplitudes), np.array(levels)
+
+
+def tone_gains(t, v, f_tone, amp_in, t_start):
+    """(window start, gain in dB) of the tone in each whole period from t_start."""
+    starts, amplitudes, _ = _period_fits(t, v, f_tone, t_start)
+    return starts, 20 * np.log10(amplitudes / amp_in)
 
 
 def recovery_time(t, v, f_tone, amp_in, t_step, ref_gain_db, tol_db=1.0):
@@ -183,6 +191,28 @@ def recovery_time(t, v, f_tone, amp_in, t_step, ref_gain_db, tol_db=1.0):
         raise MeasurementError(f"gain is {gains[-1]:.2f} dB in the last period, not back within "
                                f"{tol_db:g} dB of {ref_gain_db:.2f} dB")
     return float(starts[last + 1] - t_step)
+
+
+def settling_time(t, v, f_tone, t_step, tol_v, still_periods=5):
+    """Time after t_step from which the level under the tone stays within tol_v of its final level.
+
+    The final level is the last period's. The last still_periods periods must
+    agree within a tenth of tol_v, so a record cut before the end of the
+    settling fails. Resolution is one tone period.
+    """
+    starts, _, levels = _period_fits(t, v, f_tone, t_step)
+    if len(levels) < still_periods + 1:
+        raise MeasurementError(f"record holds {len(levels)} tone periods after {t_step:g} s, "
+                               f"needs {still_periods + 1}")
+    final = levels[-1]
+    drift = np.abs(levels[-still_periods:] - final).max()
+    if drift > tol_v / 10:
+        raise MeasurementError(f"level still moves by {drift * 1e3:.2f} mV over the last "
+                               f"{still_periods} periods")
+    outside = np.flatnonzero(np.abs(levels - final) > tol_v)
+    if outside.size == 0:
+        return 0.0
+    return float(starts[outside[-1] + 1] - t_step)
 
 
 def worst(values, larger_is_worse=True):

@@ -10,7 +10,7 @@ import sys
 import numpy as np
 
 from .measure import (MeasurementError, corners, gain_db_at, integrated_noise, phase_margin,
-                      recovery_time, tian_loop_gain, worst)
+                      recovery_time, settling_time, tian_loop_gain, worst)
 from .rawfile import RawFileError, select_plots
 from .spicelog import SimulationError, open_run
 
@@ -19,6 +19,7 @@ TONE_V = 100e-6
 STEP_AT_S = 5e-3
 BAND_HZ = (100.0, 5e3)
 OUT_AT_VCM_V = 0.030
+SETTLED_V = 0.010
 
 
 class BenchError(RuntimeError):
@@ -188,24 +189,38 @@ def step():
     sweep = plots_of(plots, "AC Analysis", 1)[0]
     reference = gain_db_at(sweep["frequency"].real, differential_gain(sweep, minus="v(sx)"), TONE_HZ)
     times = []
+    settles = []
     for run, sign in zip(plots_of(plots, "Transient Analysis", 2), ("pos", "neg")):
-        seconds = recovery_time(run["time"].real, run["v(out)"].real, TONE_HZ, TONE_V,
-                                STEP_AT_S, reference)
+        time, out = run["time"].real, run["v(out)"].real
+        seconds = recovery_time(time, out, TONE_HZ, TONE_V, STEP_AT_S, reference)
         figure(f"recovery_{sign}_ms", seconds * 1e3)
         times.append(seconds)
+        settle = settling_time(time, out, TONE_HZ, STEP_AT_S, SETTLED_V)
+        figure(f"settle_{sign}_ms", settle * 1e3)
+        settles.append(settle)
     figure("ac_gain_db", reference)
     figure("recovery_ms", worst(times) * 1e3)
+    figure("settle_ms", worst(settles) * 1e3)
 
 
 def startup():
     plots = open_run("startup.raw")
     check_rest(plots_of(plots, "Operating Point", 1))
     sweep = plots_of(plots, "AC Analysis", 1)[0]
-    reference = gain_db_at(sweep["frequency"].real, differential_gain(sweep), TONE_HZ)
-    run = plots_of(plots, "Transient Analysis", 1)[0]
-    seconds = recovery_time(run["time"].real, run["v(out)"].real, TONE_HZ, TONE_V, 0.0, reference)
+    reference = gain_db_at(sweep["frequency"].real, differential_gain(sweep, minus="v(sx)"), TONE_HZ)
+    times = []
+    settles = []
+    for run, offset in zip(plots_of(plots, "Transient Analysis", 3), ("zero", "pos", "neg")):
+        time, out = run["time"].real, run["v(out)"].real
+        seconds = recovery_time(time, out, TONE_HZ, TONE_V, 0.0, reference)
+        figure(f"ready_{offset}_ms", seconds * 1e3)
+        times.append(seconds)
+        settle = settling_time(time, out, TONE_HZ, 0.0, SETTLED_V)
+        figure(f"settle_{offset}_ms", settle * 1e3)
+        settles.append(settle)
     figure("ac_gain_db", reference)
-    figure("ready_ms", seconds * 1e3)
+    figure("ready_ms", worst(times) * 1e3)
+    figure("settle_ms", worst(settles) * 1e3)
 
 
 BENCHES = {function.__name__: function for function in

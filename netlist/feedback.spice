@@ -1,9 +1,9 @@
-* feedback divider, 1/beta = 1 + r2/r1 = 21, upper corner from r2 c2
+* feedback divider, 1/beta = 1 + r2/r1 = 20, upper corner from r2 c2
 * typed out by make_feedback.py, edit that and run it again
 
 .subckt feedback out tap vcm vss
 
-* r2, twenty units matched to r1, so the gain ratio holds whatever the sheet resistance
+* r2, nineteen units matched to r1, so the gain ratio holds whatever the sheet resistance
 xr2_1 out r2_1 vss rppd w=1u l=389u  ; 100 kohm unit, 385 squares
 xr2_2 r2_1 r2_2 vss rppd w=1u l=389u
 xr2_3 r2_2 r2_3 vss rppd w=1u l=389u
@@ -22,21 +22,20 @@ xr2_15 r2_14 r2_15 vss rppd w=1u l=389u
 xr2_16 r2_15 r2_16 vss rppd w=1u l=389u
 xr2_17 r2_16 r2_17 vss rppd w=1u l=389u
 xr2_18 r2_17 r2_18 vss rppd w=1u l=389u
-xr2_19 r2_18 r2_19 vss rppd w=1u l=389u
-xr2_20 r2_19 tap vss rppd w=1u l=389u
+xr2_19 r2_18 tap vss rppd w=1u l=389u
 
 * r1, one unit to vcm
 xr1 tap vcm vss rppd w=1u l=389u
 
-* c2, four 4 pF units across r2, 2 mohm x 16 pF = 32 us for f_p near 5 kHz
+* c2, four 4.2 pF units across r2, 1.9 mohm x 16.8 pF = 32 us for f_p near 5 kHz
 * top plates on tap, bottom plates on out where their substrate capacitance is driven
-xc2_1 tap out cap_cmim w=51.6u l=51.6u
-xc2_2 tap out cap_cmim w=51.6u l=51.6u
-xc2_3 tap out cap_cmim w=51.6u l=51.6u
-xc2_4 tap out cap_cmim w=51.6u l=51.6u
+xc2_1 tap out cap_cmim w=52.9u l=52.9u
+xc2_2 tap out cap_cmim w=52.9u l=52.9u
+xc2_3 tap out cap_cmim w=52.9u l=52.9u
+xc2_4 tap out cap_cmim w=52.9u l=52.9u
 
 * bottom-plate and wire loads, estimated until extracted
-xcbp out vss cparasitic c=180f  ; 10,650 um2 of metal2 plate at about 17 af/um2
+xcbp out vss cparasitic c=190f  ; 11,190 um2 of metal5 plate at about 17 af/um2
 xcwt tap vss cparasitic c=15f
 
 .ends feedback

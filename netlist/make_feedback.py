@@ -1,27 +1,27 @@
-"""Types out netlist/feedback.spice, whose R2 is twenty equal units in series."""
+"""Types out netlist/feedback.spice, whose R2 is nineteen equal units in series."""
 from pathlib import Path
 
-UNITS = 20
+UNITS = 19
 UNIT = "rppd w=1u l=389u"
 C2_UNITS = 4
-C2_UNIT = "cap_cmim w=51.6u l=51.6u"
+C2_UNIT = "cap_cmim w=52.9u l=52.9u"
 
 
 def netlist():
-    lines = ["* feedback divider, 1/beta = 1 + r2/r1 = 21, upper corner from r2 c2",
+    lines = ["* feedback divider, 1/beta = 1 + r2/r1 = 20, upper corner from r2 c2",
              "* typed out by make_feedback.py, edit that and run it again", "",
              ".subckt feedback out tap vcm vss", "",
-             "* r2, twenty units matched to r1, so the gain ratio holds whatever the sheet resistance"]
+             "* r2, nineteen units matched to r1, so the gain ratio holds whatever the sheet resistance"]
     nodes = ["out"] + [f"r2_{index}" for index in range(1, UNITS)] + ["tap"]
     for index in range(UNITS):
         note = "  ; 100 kohm unit, 385 squares" if index == 0 else ""
         lines.append(f"xr2_{index + 1} {nodes[index]} {nodes[index + 1]} vss {UNIT}{note}")
     lines += ["", "* r1, one unit to vcm", f"xr1 tap vcm vss {UNIT}", "",
-              "* c2, four 4 pF units across r2, 2 mohm x 16 pF = 32 us for f_p near 5 kHz",
+              "* c2, four 4.2 pF units across r2, 1.9 mohm x 16.8 pF = 32 us for f_p near 5 kHz",
               "* top plates on tap, bottom plates on out where their substrate capacitance is driven"]
     lines += [f"xc2_{index + 1} tap out {C2_UNIT}" for index in range(C2_UNITS)]
     lines += ["", "* bottom-plate and wire loads, estimated until extracted",
-              "xcbp out vss cparasitic c=180f  ; 10,650 um2 of metal2 plate at about 17 af/um2",
+              "xcbp out vss cparasitic c=190f  ; 11,190 um2 of metal5 plate at about 17 af/um2",
               "xcwt tap vss cparasitic c=15f", "", ".ends feedback"]
     return "\n".join(lines) + "\n"
 

@@ -6,7 +6,7 @@ from scipy.integrate import quad
 
 from conftest import run_ngspice
 from nerveband.measure import (MeasurementError, corners, gain_db_at, integrated_noise, loop_crossings,
-                               phase_margin, recovery_time, tian_loop_gain, tone_gains, worst)
+                               phase_margin, recovery_time, settling_time, tian_loop_gain, tone_gains, worst)
 from nerveband.rawfile import find_plot, read_raw, select_plots
 
 FREQ = np.logspace(0, 6, 301)
@@ -269,6 +269,43 @@ def test_short_record_raises():
     t, v = record(lambda t: np.full_like(t, REFERENCE), 1)
     with pytest.raises(MeasurementError, match="3 tone periods"):
         recovery_time(t, v, TONE, AMPLITUDE, 56.5e-3, REFERENCE)
+
+
+# settling of the level under the tone
+
+def settling_record(tau, sign, jump=1.0, seed=2):
+    rng = np.random.default_rng(seed)
+    t = np.sort(np.concatenate((np.linspace(0, 60e-3, 3001), rng.uniform(0, 60e-3, 1000))))
+    offset = 1.65 + np.where(t >= STEP, sign * jump * np.exp(-(t - STEP) / tau), 0)
+    return t, offset + 2e-3 * np.sin(2 * np.pi * TONE * t + 0.3)
+
+
+@pytest.mark.parametrize("sign", [1, -1])
+def test_settling_of_exponential(sign):
+    tau = 4e-3
+    found = settling_time(*settling_record(tau, sign), TONE, STEP, 10e-3)
+
+    # 1 V decays to 10 mV after tau ln(100), read to one period
+    assert abs(found - tau * math.log(100)) <= 1e-3
+
+
+def test_settling_scales_with_tolerance():
+    t, v = settling_record(4e-3, 1)
+    assert settling_time(t, v, TONE, STEP, 1e-3) > settling_time(t, v, TONE, STEP, 10e-3) + 8e-3
+
+
+def test_small_step_settles_at_once():
+    assert settling_time(*settling_record(4e-3, 1, jump=5e-3), TONE, STEP, 10e-3) == 0
+
+
+def test_record_cut_before_settling_raises():
+    with pytest.raises(MeasurementError, match="still moves"):
+        settling_time(*settling_record(20e-3, 1), TONE, STEP, 10e-3)
+
+
+def test_settling_of_short_record_raises():
+    with pytest.raises(MeasurementError, match="needs 6"):
+        settling_time(*settling_record(4e-3, 1), TONE, 55.5e-3, 10e-3)
 
 
 # worst of several
