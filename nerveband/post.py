@@ -112,7 +112,8 @@ def noise():
         raise BenchError("the devices' noise does not add up to the total output noise")
     figure("noise_uvrms", integrated_noise(freq, spectrum["inoise_spectrum"], *BAND_HZ) * 1e6)
     figure("servo_noise_uvrms", share_uvrms(spectrum, totals, freq, gain_squared, ".xch.xservo."))
-    figure("load_noise_uvrms", share_uvrms(spectrum, totals, freq, gain_squared, ".xch.xdda.x1.xl"))
+    # the drawn dda is one flat subcircuit with renamed devices, so only its whole share is found
+    figure("dda_noise_uvrms", share_uvrms(spectrum, totals, freq, gain_squared, ".xch.xdda."))
     figure("divider_noise_uvrms", share_uvrms(spectrum, totals, freq, gain_squared, ".xch.xfb."))
     sweep = plots_of(plots, "AC Analysis", 1)[0]
     density_1k = np.interp(math.log10(TONE_HZ), np.log10(freq), spectrum["inoise_spectrum"])
