@@ -6,7 +6,7 @@ RUNS := $(filter-out $(LOCKED),$(CONFIGS))
 CHANNEL_BENCHES := ac noise stability offset power cmrr psrr step startup
 BLOCK_BENCHES := bias first_stage dda_open_loop headroom servo_dc servo_sign
 
-.PHONY: setup tt blocks test pytest signoff pending
+.PHONY: setup tt blocks test pytest lu-b signoff pending
 
 # a venv of its own, because an externally managed python refuses pip
 setup: $(VENV)/.installed
@@ -29,8 +29,12 @@ blocks: setup
 	  echo "$$out" | sed -n 1p; \
 	done; done
 
-pytest:
+pytest: setup
 	$(PYTHON) -m pytest -q tests
+
+# the specification's LU.b on the drawn DDA
+lu-b: setup
+	$(PYTHON) layout/lu_b.py build/gds/dda.gds
 
 signoff:
 	@for config in $(RUNS); do \
