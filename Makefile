@@ -6,7 +6,7 @@ RUNS := $(filter-out $(LOCKED),$(CONFIGS))
 CHANNEL_BENCHES := ac noise stability offset power cmrr psrr step startup
 BLOCK_BENCHES := bias first_stage dda_open_loop headroom servo_dc servo_sign
 
-.PHONY: setup tt blocks test pytest signoff pending
+.PHONY: setup tt blocks test pytest signoff pending layout layout-png
 
 # a venv of its own, because an externally managed python refuses pip
 setup: $(VENV)/.installed
@@ -32,7 +32,7 @@ blocks: setup
 pytest:
 	$(PYTHON) -m pytest -q tests
 
-signoff:
+signoff: layout
 	@for config in $(RUNS); do \
 	  echo "== signoff run $$config"; \
 	  signoff run $$config || exit 1; \
@@ -43,3 +43,11 @@ pending:
 	@cat signoff/pending
 
 test: setup pytest blocks signoff pending
+
+KLAYOUT := KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz
+
+layout:
+	$(KLAYOUT) -r layout/dda.py
+
+layout-png: layout
+	$(KLAYOUT) -r layout/plot.py

@@ -119,20 +119,29 @@ def noise():
     figure("gain_db", gain_db_at(sweep["frequency"].real, differential_gain(sweep), TONE_HZ))
 
 
+def loop_margin(plots, loop):
+    runs = [plot for plot in select_plots(plots, "AC Analysis") if f"v(x_{loop})" in plot]
+    if len(runs) != 2:
+        raise BenchError(f"expected two Tian runs of the {loop} loop, found {len(runs)}")
+    voltage_run, current_run = runs
+    loop_gain = tian_loop_gain(voltage_run[f"v(x_{loop})"], voltage_run[f"i(vinj_{loop})"],
+                               current_run[f"v(x_{loop})"], current_run[f"i(vinj_{loop})"])
+    return phase_margin(voltage_run["frequency"].real, loop_gain)
+
+
 def stability():
     plots = open_run("stability.raw")
     margins = {}
     for loop in ("follower", "channel"):
-        runs = [plot for plot in select_plots(plots, "AC Analysis")
-                if f"v(x_{loop})" in plot]
-        if len(runs) != 2:
-            raise BenchError(f"expected two Tian runs of the {loop} loop, found {len(runs)}")
-        voltage_run, current_run = runs
-        loop_gain = tian_loop_gain(voltage_run[f"v(x_{loop})"], voltage_run[f"i(vinj_{loop})"],
-                                   current_run[f"v(x_{loop})"], current_run[f"i(vinj_{loop})"])
-        margins[loop] = phase_margin(voltage_run["frequency"].real, loop_gain)
+        margins[loop] = loop_margin(plots, loop)
         figure(f"pm_{loop}_deg", margins[loop])
     figure("pm_deg", worst(list(margins.values()), larger_is_worse=False))
+
+
+def follower():
+    plots = open_run("follower.raw")
+    check_rest(plots_of(plots, "Operating Point", 1))
+    figure("pm_deg", loop_margin(plots, "follower"))
 
 
 def offset():
@@ -209,7 +218,7 @@ def startup():
 
 
 BENCHES = {function.__name__: function for function in
-           (ac, noise, stability, offset, power, cmrr, psrr, step, startup)}
+           (ac, noise, stability, follower, offset, power, cmrr, psrr, step, startup)}
 
 
 def main(argv):

@@ -30,10 +30,4 @@ xld2 ldx o1x vss vss sg13_hv_nmos w=8u l=10u ng=1 as=2.72p ad=2.72p ps=16.7u pd=
 xlo1 o1  o1x ldo vss sg13_hv_nmos w=8u l=10u ng=1 as=2.72p ad=2.72p ps=16.7u pd=16.7u  ; output side, upper
 xlo2 ldo o1x vss vss sg13_hv_nmos w=8u l=10u ng=1 as=2.72p ad=2.72p ps=16.7u pd=16.7u  ; output side, lower
 
-* wire loads
-xcw1 o1     vss cparasitic c=20f
-xcw2 o1x    vss cparasitic c=20f
-xcw3 tail_a vss cparasitic c=30f
-xcw4 tail_b vss cparasitic c=30f
-
 .ends dda_first_stage

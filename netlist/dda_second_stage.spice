@@ -15,8 +15,4 @@ xd out o1 vss vss sg13_hv_nmos w=28u l=1u ng=2 as=9.52p ad=5.32p ps=57.4u pd=28.
 xrz o1 cz vss rppd w=1u l=200u      ; 51 kohm
 xcc cz out cap_cmim w=28u l=28u     ; 1.2 pF for a crossover near 3 MHz, bottom plate on out
 
-* wire and bottom-plate loads
-xcbp out vss cparasitic c=13f  ; 784 um2 of plate at about 17 af/um2
-xcw  out vss cparasitic c=20f
-
 .ends dda_second_stage
