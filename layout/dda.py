@@ -23,7 +23,11 @@ CUT = 0.19
 GAP = 1.0
 
 PORTS = ["vdd", "vss", "vbp", "vbpc", "pp", "pn", "np", "nn", "out"]
-SPINES = PORTS + ["o1", "o1x", "spa", "sna", "spb", "snb", "tail_a", "tail_b"]
+
+# nn takes the outer spine beside vss. In the channel it is a servo node of about 47 pF, and a few
+# fF from out or np close a positive loop through the dda that flips the loop gain's sign at low frequency.
+SPINES = ["nn", "vss", "pp", "pn", "vdd", "vbp", "vbpc", "np", "out", "o1", "o1x", "spa", "sna", "spb",
+          "snb", "tail_a", "tail_b"]
 SPINE_X = {net: 0.6 + index * PITCH for index, net in enumerate(SPINES)}
 LEFT = 0.6 + len(SPINES) * PITCH + 2.0
 
@@ -192,7 +196,7 @@ PAIR = {
 
 
 def pair_row(bottom, suffix, order):
-    for index, net in enumerate(["pp", "pn", "np", "nn"]):
+    for index, net in enumerate(["nn", "pp", "pn", "np"]):
         track(net + suffix, net, bottom + 0.5 + index * PITCH)
     y = bottom + 4.6
     for index, net in enumerate(["o1", "o1x", "spa", "sna", "spb", "snb"]):
