@@ -115,3 +115,47 @@ def test_ac_fails_when_out_does_not_rest_at_vcm(ac_run):
 
 def test_unknown_bench_is_refused(ac_run):
     assert post(ac_run, "nobench").returncode == 2
+
+
+def two_pole_loop(freq, gain=1000, pole1=1e3, pole2=2e6):
+    s = 1j * freq
+    return gain / ((1 + s / pole1) * (1 + s / pole2))
+
+
+@pytest.fixture
+def follower_run(tmp_path):
+    """A follower bench folder whose Tian runs give a known two-pole loop gain.
+
+    With no current through the probe in either run, Tian's formula reduces to
+    v1 = T / (1 + T), so the voltage run alone carries T.
+    """
+    freq = np.logspace(-1, 8, 451)
+    loop = two_pole_loop(freq)
+    voltage_run = [(f, t / (1 + t), 0j) for f, t in zip(freq, loop)]
+    current_run = [(f, 0j, 0j) for f in freq]
+    names = ["frequency", "v(x_follower)", "i(vinj_follower)"]
+    text = ascii_plot("Operating Point", ["v(out)"], [(VDD / 2 - 0.001,)], False)
+    text += ascii_plot("AC Analysis", names, voltage_run, True)
+    text += ascii_plot("AC Analysis", names, current_run, True)
+    (tmp_path / "follower.raw").write_text(text)
+    (tmp_path / "run.log").write_text((CASES / "band_pass.log").read_text())
+    return tmp_path
+
+
+def test_follower_margin_of_a_two_pole_loop(follower_run):
+    result = post(follower_run, "follower")
+    assert result.returncode == 0, result.stderr
+    crossing = brentq(lambda f: abs(two_pole_loop(f)) - 1, 1e3, 1e8)
+    expected = 180 + math.degrees(np.angle(two_pole_loop(crossing)))
+    assert expected == pytest.approx(65.5, abs=0.5)
+    assert figures(result.stdout)["pm_deg"] == pytest.approx(expected, abs=0.1)
+
+
+def test_follower_fails_with_one_tian_run(follower_run):
+    raw = follower_run / "follower.raw"
+    text = raw.read_text()
+    raw.write_text(text[: text.rindex("Title:")])
+    result = post(follower_run, "follower")
+    assert result.returncode == 1
+    assert result.stdout == ""
+    assert "two Tian runs" in result.stderr

@@ -71,7 +71,7 @@ The project needs these on the machine:
   each figure to the specification. Only a last line of SIGNOFF PASS is signed
   off. SIGNOFF OPEN means that everything that failed is on the pending list.
 - ngspice 45 with the IHP SG13G2 kit under `$PDK_ROOT/ihp-sg13g2`.
-- KLayout, for the layout that comes later.
+- KLayout 0.30 with the kit's PCell library, for the DDA's layout.
 - Python 3 with numpy, scipy and pytest, which `make setup` installs.
 
 ## Use
@@ -85,6 +85,34 @@ make test    # the measurement tests, signoff run on each configuration, the pen
 
 `.ci/run` calls `make test`. `make blocks` runs the block benches (bias, first
 stage, open-loop DDA, headroom, servo sweep and sign) at the three corners.
+`make layout` draws the DDA into build/gds/dda.gds, which `signoff run
+signoff/dda.toml` checks and extracts, and `make layout-png` redraws
+doc/dda_layout.png from it.
+
+## Layout
+
+The DDA is drawn by layout/dda.py with the kit's PCells and its own wires. Each
+input pair is interdigitated ABBA in units of four fingers, and each pair is
+split over two n-wells on the diagonal of a two-by-two array. Every pair well is
+tied by ntap to its own tail, with 2.5 um between wells on different nets, and
+the degeneration legs lie beside the pair's left well. The tails, cascodes and
+the second-stage load share one n-well on vdd. The NMOS load and driver sit
+between two ptap rows on vss, so no part of their N+ is more than about 11 um
+from a tie. Rz is three straight rppd segments in series (3 x 66.67 um), and Cc
+is one 28 x 28 um cap_cmim with its bottom plate on out.
+
+Each row of devices has horizontal Metal3 tracks, and a net that leaves its row
+runs on a vertical Metal4 spine at the left edge, where every port is labelled.
+nn has the outer spine, beside vss. In the channel nn is a servo node of about
+47 pF, and a few fF from out or np close a positive loop through the DDA.
+
+![DDA layout](doc/dda_layout.png)
+
+| Figure | tt | slow | fast |
+|---|---|---|---|
+| Follower phase margin, extracted, 2 pF (deg) | 72.4 | 77.5 | 65.1 |
+
+The drawn cell is 17,701 um2, with 1.11 pF of extracted wiring capacitance.
 
 ## Files
 
@@ -93,6 +121,7 @@ stage, open-loop DDA, headroom, servo sweep and sign) at the three corners.
 | netlist/ | The block subcircuits (bias, dda_first_stage, dda_second_stage, dda, feedback, servo) and channel.spice, which only wires them. feedback.spice is typed out by make_feedback.py, and a test holds the two equal. |
 | bench/ | The ngspice decks, the electrode model and the supply fixture. |
 | nerveband/ | The raw-file reader, the measurements and the post scripts of the channel benches. |
-| signoff/ | channel.toml, the locked channel.limits.toml and the pending list. |
+| layout/ | dda.py, which draws the DDA, and plot.py, which draws its picture. |
+| signoff/ | channel.toml, dda.toml (the drawn DDA), their locked limits files and the pending list. |
 | tests/ | pytest for the measurements, inputs in tests/cases and planted faults in tests/faults. |
 | doc/ | The design review table and the design failures. |
