@@ -97,7 +97,7 @@ split over two n-wells on the diagonal of a two-by-two array. Every pair well is
 tied by ntap to its own tail, with 2.5 um between wells on different nets, and
 the degeneration legs lie beside the pair's left well. The tails, cascodes and
 the second-stage load share one n-well on vdd. The NMOS load and driver sit
-between two ptap rows on vss, so no part of their N+ is more than about 11 um
+between two ptap rows on vss, so no part of their N+ is more than 9.2 um
 from a tie. Rz is three straight rppd segments in series (3 x 66.67 um), and Cc
 is one 28 x 28 um cap_cmim with its bottom plate on out.
 
