@@ -6,7 +6,7 @@ RUNS := $(filter-out $(LOCKED),$(CONFIGS))
 CHANNEL_BENCHES := ac noise stability offset power cmrr psrr step startup
 BLOCK_BENCHES := bias first_stage dda_open_loop headroom servo_dc servo_sign
 
-.PHONY: setup tt blocks test pytest lu-b signoff pending
+.PHONY: setup tt blocks test pytest layout layout-png lu-b signoff pending
 
 # a venv of its own, because an externally managed python refuses pip
 setup: $(VENV)/.installed
@@ -33,10 +33,10 @@ pytest: setup
 	$(PYTHON) -m pytest -q tests
 
 # the specification's LU.b on the drawn DDA
-lu-b: setup
+lu-b: setup layout
 	$(PYTHON) layout/lu_b.py build/gds/dda.gds
 
-signoff:
+signoff: layout
 	@for config in $(RUNS); do \
 	  echo "== signoff run $$config"; \
 	  signoff run $$config || exit 1; \
@@ -46,4 +46,12 @@ pending:
 	@echo "== signoff/pending"
 	@cat signoff/pending
 
-test: setup pytest blocks signoff pending
+test: setup pytest lu-b blocks signoff pending
+
+KLAYOUT := KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz
+
+layout:
+	$(KLAYOUT) -r layout/dda.py
+
+layout-png: layout
+	$(KLAYOUT) -r layout/plot.py
