@@ -17,6 +17,9 @@ rq q vcm 1k
 xref vdd vss vbp vbpc vcm vcm ref vcm ref dda
 cref ref vss 2p
 
+* the stage's own schematic, because the drawn dda is one flat extracted subcircuit without it
+.include netlist/dda_first_stage.spice
+
 * stage under test, o1 held through a noiseless 1 kohm sense resistor
 vin pp vcm dc 0 ac 1
 xdut vdd vss vbp vbpc pp vcm vcm vcm o1 o1x dda_first_stage
