@@ -3,12 +3,14 @@
 .subckt bias vdd vss iref vbp vbpc
 
 * reference branch, 1 uA out of iref
-* units are w=4u l=2u, one per 1 uA in every copy, so vbp sits at the same vsg everywhere
+* units are w=8u l=2u, one per 1 uA in every copy, so vbp sits at the same vsg everywhere
 xmref  ref_s vbp  vdd   vdd sg13_hv_pmos w=8u l=2u ng=1 as=2.72p ad=2.72p ps=16.7u pd=16.7u
 xmrefc vbp   vbpc ref_s vdd sg13_hv_pmos w=8u l=1u ng=1 as=2.72p ad=2.72p ps=16.7u pd=16.7u
 
-* 1 uA across 260 kohm holds every main device 50 mV or more above its vdsat
-xrcas vbp vbpc vss rppd w=1u l=1000u
+* 1 uA across about 310 kohm holds every main device 78 mV or more above its vdsat, the least
+* with low sheet resistance when hot. A triode pmos in place of part of it followed vdsat over
+* temperature, but its drop halved from 2.7 V to 3.6 V, so the resistor is kept alone.
+xrcas vbp vbpc vss rppd w=1u l=1200u
 
 * pin resistor keeps the bias line's capacitance off vbpc
 xrpin vbpc iref vss rppd w=1u l=8u
