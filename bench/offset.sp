@@ -12,6 +12,7 @@ xch vdd vss iref vcm inp inn out channel
 cnext out vss 2p
 
 .nodeset v(out)={vdd/2} v(xch.nn)={vdd/2}
+.include bench/channel_nodesets.spice
 
 .control
 set num_threads=1
