@@ -56,6 +56,17 @@ xcopy_servoc copy_servo_drain copy_cgate copy_servo_mid vdd sg13_hv_pmos w=1u l=
 vcopy_servo_mid copy_servo_mid vss {vsup}
 vcopy_servo_drain copy_servo_drain vss {vsup}
 
+* high-impedance nodes, with the tails set midway between the slow and fast corners
+.nodeset v(vbp)={vdd-0.76} v(vbpc)={vdd-1.07} v(out)={vdd/2} v(tap)={vdd/2}
+.nodeset v(xdda.o1)=0.66 v(xdda.o1x)=1.05
+.nodeset v(xdda.x1.tail_a)={vdd/2+0.74} v(xdda.x1.tail_b)={vdd/2+0.72}
+.nodeset v(xdda.x1.tca)={vdd-0.26} v(xdda.x1.tcb)={vdd-0.26} v(xdda.x2.lc)={vdd-0.26}
+.nodeset v(xservo.tail)={vdd/2+0.68} v(xservo.tail_s)={vdd-0.26}
+.nodeset v(xservo.keep_ref_1)={vdd-0.015} v(xservo.keep_ref_2)={vdd-0.034} v(xservo.keep_ref_3)={vdd-0.062}
+.nodeset v(xservo.keep_sense_1)={vdd-0.015} v(xservo.keep_sense_2)={vdd-0.034} v(xservo.keep_sense_3)={vdd-0.062}
+.nodeset v(xservo.divref_1)={vdd-0.0068} v(xservo.divref_2)={vdd-0.015} v(xservo.divref_3)={vdd-0.027} v(xservo.divref_4)={vdd-0.046}
+.nodeset v(xservo.divsense_1)=0.0065 v(xservo.divsense_2)=0.015 v(xservo.divsense_3)=0.026 v(xservo.divsense_4)=0.045
+
 .control
 set num_threads=1
 
@@ -184,30 +195,40 @@ let tail_margin_mv = vecmin(margins)
 echo "tail_margin_mv = $&tail_margin_mv"
 
 * output swing, no offset
+* each half is swept outward from vcm, so that its first point is solved from the nodesets
 alter vp dc = 0
 alter vn dc = 0
 alter vnn dc = 0
-dc vp -80m 80m 1m
+dc vp -2m 80m 1m
 let slope = deriv(v(out))
 let level = v(out)
+set rising = $curplot
+dc vp 2m -80m -1m
+let slope = deriv(v(out))
+let level = v(out)
+set falling = $curplot
 let supply = v(vdd)[0]
 
 * swing is the range where the closed-loop slope stays within 1% of its value at vcm
-let n = length(level)
-let mid = slope[$&n/2]
+let mid = {$rising}.slope[2]
 let swing_low_v = supply
 let swing_high_v = 0
-let k = 1
-while k < n - 1
-  if slope[$&k] >= 0.99*mid
-    if level[$&k] < swing_low_v
-      let swing_low_v = level[$&k]
+foreach half $rising $falling
+  let slope_half = {$half}.slope
+  let level_half = {$half}.level
+  let n = length(level_half)
+  let k = 1
+  while k < n - 1
+    if slope_half[$&k] >= 0.99*mid
+      if level_half[$&k] < swing_low_v
+        let swing_low_v = level_half[$&k]
+      end
+      if level_half[$&k] > swing_high_v
+        let swing_high_v = level_half[$&k]
+      end
     end
-    if level[$&k] > swing_high_v
-      let swing_high_v = level[$&k]
-    end
+    let k = k + 1
   end
-  let k = k + 1
 end
 let swing_high_below_vdd_v = supply - swing_high_v
 echo "swing_low_v = $&swing_low_v"

@@ -29,6 +29,14 @@ xleaksink leak_sink vss vss vss sg13_hv_nmos w=2u l=10u ng=2 as=0.68p ad=0.38p p
 vleaksource leak_source vcm 0
 vleaksink leak_sink vcm 0
 
+* high-impedance nodes, at their typical levels
+.nodeset v(vbp)={vdd-0.76} v(vbpc)={vdd-1.07}
+.nodeset v(xservo.tail)={vdd/2+0.64} v(xservo.tail_s)={vdd-0.26}
+.nodeset v(xservo.keep_ref_1)={vdd-0.015} v(xservo.keep_ref_2)={vdd-0.034} v(xservo.keep_ref_3)={vdd-0.062}
+.nodeset v(xservo.keep_sense_1)={vdd-0.015} v(xservo.keep_sense_2)={vdd-0.034} v(xservo.keep_sense_3)={vdd-0.062}
+.nodeset v(xservo.divref_1)={vdd-0.0068} v(xservo.divref_2)={vdd-0.015} v(xservo.divref_3)={vdd-0.027} v(xservo.divref_4)={vdd-0.046}
+.nodeset v(xservo.divsense_1)=0.0065 v(xservo.divsense_2)=0.015 v(xservo.divsense_3)=0.026 v(xservo.divsense_4)=0.045
+
 .control
 set num_threads=1
 
