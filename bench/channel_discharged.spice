@@ -4,6 +4,7 @@
 .ic v(xch.xdda.x1.tail_a)=0 v(xch.xdda.x1.tail_b)=0
 .ic v(xch.xdda.x1.tca)=0 v(xch.xdda.x1.tcb)=0 v(xch.xdda.x2.lc)=0
 .ic v(xch.xservo.tail)=0 v(xch.xservo.tail_s)=0
+.ic v(xch.xservo.dref)=0 v(xch.xservo.dsense)=0 v(xch.xservo.pref)=0 v(xch.xservo.psense)=0 v(xch.xservo.nsink)=0
 .ic v(xch.xservo.keep_ref_1)=0 v(xch.xservo.keep_ref_2)=0 v(xch.xservo.keep_ref_3)=0
 .ic v(xch.xservo.keep_sense_1)=0 v(xch.xservo.keep_sense_2)=0 v(xch.xservo.keep_sense_3)=0
 .ic v(xch.xservo.divref_1)=0 v(xch.xservo.divref_2)=0 v(xch.xservo.divref_3)=0 v(xch.xservo.divref_4)=0

@@ -6,6 +6,7 @@
 .nodeset v(xch.xdda.x1.tail_a)={vdd/2+0.69} v(xch.xdda.x1.tail_b)={vdd/2+0.69}
 .nodeset v(xch.xdda.x1.tca)={vdd-0.26} v(xch.xdda.x1.tcb)={vdd-0.26} v(xch.xdda.x2.lc)={vdd-0.26}
 .nodeset v(xch.xservo.tail)={vdd/2+0.64} v(xch.xservo.tail_s)={vdd-0.26}
+.nodeset v(xch.xservo.dref)=0.5 v(xch.xservo.dsense)=0.5 v(xch.xservo.pref)={vdd-0.62} v(xch.xservo.psense)={vdd-0.44} v(xch.xservo.nsink)=0.35
 .nodeset v(xch.xservo.keep_ref_1)={vdd-0.015} v(xch.xservo.keep_ref_2)={vdd-0.034} v(xch.xservo.keep_ref_3)={vdd-0.062}
 .nodeset v(xch.xservo.keep_sense_1)={vdd-0.015} v(xch.xservo.keep_sense_2)={vdd-0.034} v(xch.xservo.keep_sense_3)={vdd-0.062}
 .nodeset v(xch.xservo.divref_1)={vdd-0.0068} v(xch.xservo.divref_2)={vdd-0.015} v(xch.xservo.divref_3)={vdd-0.027} v(xch.xservo.divref_4)={vdd-0.046}

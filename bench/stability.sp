@@ -31,6 +31,7 @@ xen vcm inn electrode
 .nodeset v(xdda.x1.tail_a)={vdd/2+0.69} v(xdda.x1.tail_b)={vdd/2+0.69}
 .nodeset v(xdda.x1.tca)={vdd-0.26} v(xdda.x1.tcb)={vdd-0.26} v(xdda.x2.lc)={vdd-0.26}
 .nodeset v(xservo.tail)={vdd/2+0.64} v(xservo.tail_s)={vdd-0.26}
+.nodeset v(xservo.dref)=0.5 v(xservo.dsense)=0.5 v(xservo.pref)={vdd-0.62} v(xservo.psense)={vdd-0.44} v(xservo.nsink)=0.35
 .nodeset v(xservo.keep_ref_1)={vdd-0.015} v(xservo.keep_ref_2)={vdd-0.034} v(xservo.keep_ref_3)={vdd-0.062}
 .nodeset v(xservo.keep_sense_1)={vdd-0.015} v(xservo.keep_sense_2)={vdd-0.034} v(xservo.keep_sense_3)={vdd-0.062}
 .nodeset v(xservo.divref_1)={vdd-0.0068} v(xservo.divref_2)={vdd-0.015} v(xservo.divref_3)={vdd-0.027} v(xservo.divref_4)={vdd-0.046}
