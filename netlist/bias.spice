@@ -7,10 +7,9 @@
 xmref  ref_s vbp  vdd   vdd sg13_hv_pmos w=8u l=2u ng=1 as=2.72p ad=2.72p ps=16.7u pd=16.7u
 xmrefc vbp   vbpc ref_s vdd sg13_hv_pmos w=8u l=1u ng=1 as=2.72p ad=2.72p ps=16.7u pd=16.7u
 
-* 1 uA across about 310 kohm holds every main device 78 mV or more above its vdsat, the least
-* with low sheet resistance when hot. A triode pmos in place of part of it followed vdsat over
-* temperature, but its drop halved from 2.7 V to 3.6 V, so the resistor is kept alone.
-xrcas vbp vbpc vss rppd w=1u l=1200u
+* cascode bias, 1 uA across about 310 kohm
+* a triode pmos here followed vdsat over temperature but lost half its drop from 2.7 V to 3.6 V
+xrcas vbp vbpc vss rppd w=1u l=1200u  ; every main device 78 mV or more over vdsat, least with bcs passives at 70 c
 
 * pin resistor keeps the bias line's capacitance off vbpc
 xrpin vbpc iref vss rppd w=1u l=8u
