@@ -31,11 +31,17 @@ cdiv dout vss 2p
 .nodeset v(vbp1)={vdd-0.76} v(vbpc1)={vdd-1.07} v(vbp2)={vdd-0.76} v(vbpc2)={vdd-1.07}
 .nodeset v(fout)={vdd/2} v(dout)={vdd/2} v(tap)={vdd/2}
 .nodeset v(xfol.o1)=0.66 v(xfol.o1x)=1.05
-.nodeset v(xfol.x1_tail_a)={vdd/2+0.69} v(xfol.x1_tail_b)={vdd/2+0.69}
-.nodeset v(xfol.x1_tca)={vdd-0.26} v(xfol.x1_tcb)={vdd-0.26} v(xfol.x2_lc)={vdd-0.26}
+.nodeset v(xfol.x1.tail_a)={vdd/2+0.69}
+.nodeset v(xfol.x1.tail_b)={vdd/2+0.69}
+.nodeset v(xfol.x1.tca)={vdd-0.26}
+.nodeset v(xfol.x1.tcb)={vdd-0.26}
+.nodeset v(xfol.x2.lc)={vdd-0.26}
 .nodeset v(xdiv.o1)=0.66 v(xdiv.o1x)=1.05
-.nodeset v(xdiv.x1_tail_a)={vdd/2+0.69} v(xdiv.x1_tail_b)={vdd/2+0.69}
-.nodeset v(xdiv.x1_tca)={vdd-0.26} v(xdiv.x1_tcb)={vdd-0.26} v(xdiv.x2_lc)={vdd-0.26}
+.nodeset v(xdiv.x1.tail_a)={vdd/2+0.69}
+.nodeset v(xdiv.x1.tail_b)={vdd/2+0.69}
+.nodeset v(xdiv.x1.tca)={vdd-0.26}
+.nodeset v(xdiv.x1.tcb)={vdd-0.26}
+.nodeset v(xdiv.x2.lc)={vdd-0.26}
 
 .control
 set num_threads=1

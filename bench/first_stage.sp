@@ -30,8 +30,11 @@ iprobe vss o1x dc 0 ac 0
 * high-impedance nodes, at their typical levels
 .nodeset v(vbp)={vdd-0.76} v(vbpc)={vdd-1.07} v(ref)={vdd/2} v(o1x)=1.05
 .nodeset v(xref.o1)=0.66 v(xref.o1x)=1.05
-.nodeset v(xref.x1_tail_a)={vdd/2+0.69} v(xref.x1_tail_b)={vdd/2+0.69}
-.nodeset v(xref.x1_tca)={vdd-0.26} v(xref.x1_tcb)={vdd-0.26} v(xref.x2_lc)={vdd-0.26}
+.nodeset v(xref.x1.tail_a)={vdd/2+0.69}
+.nodeset v(xref.x1.tail_b)={vdd/2+0.69}
+.nodeset v(xref.x1.tca)={vdd-0.26}
+.nodeset v(xref.x1.tcb)={vdd-0.26}
+.nodeset v(xref.x2.lc)={vdd-0.26}
 .nodeset v(xdut.tail_a)={vdd/2+0.69} v(xdut.tail_b)={vdd/2+0.69}
 .nodeset v(xdut.tca)={vdd-0.26} v(xdut.tcb)={vdd-0.26}
 

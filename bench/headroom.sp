@@ -59,8 +59,11 @@ vcopy_servo_drain copy_servo_drain vss {vsup}
 * high-impedance nodes, with the tails set midway between the slow and fast corners
 .nodeset v(vbp)={vdd-0.76} v(vbpc)={vdd-1.07} v(out)={vdd/2} v(tap)={vdd/2}
 .nodeset v(xdda.o1)=0.66 v(xdda.o1x)=1.05
-.nodeset v(xdda.x1_tail_a)={vdd/2+0.74} v(xdda.x1_tail_b)={vdd/2+0.72}
-.nodeset v(xdda.x1_tca)={vdd-0.26} v(xdda.x1_tcb)={vdd-0.26} v(xdda.x2_lc)={vdd-0.26}
+.nodeset v(xdda.x1.tail_a)={vdd/2+0.74}
+.nodeset v(xdda.x1.tail_b)={vdd/2+0.72}
+.nodeset v(xdda.x1.tca)={vdd-0.26}
+.nodeset v(xdda.x1.tcb)={vdd-0.26}
+.nodeset v(xdda.x2.lc)={vdd-0.26}
 .nodeset v(xservo.tail)={vdd/2+0.68} v(xservo.tail_s)={vdd-0.26}
 .nodeset v(xservo.dref)=0.5 v(xservo.dsense)=0.5 v(xservo.pref)={vdd-0.62} v(xservo.psense)={vdd-0.44} v(xservo.nsink)=0.35
 .nodeset v(xservo.keep_ref_1)={vdd-0.015} v(xservo.keep_ref_2)={vdd-0.034} v(xservo.keep_ref_3)={vdd-0.062}

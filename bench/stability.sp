@@ -28,8 +28,11 @@ xen vcm inn electrode
 * high-impedance nodes of both dda copies and of the servo
 .nodeset v(vbp)={vdd-0.76} v(vbpc)={vdd-1.07} v(vbpf)={vdd-0.76} v(vbpcf)={vdd-1.07} v(tap)={vdd/2}
 .nodeset v(xdda.o1)=0.66 v(xdda.o1x)=1.05
-.nodeset v(xdda.x1_tail_a)={vdd/2+0.69} v(xdda.x1_tail_b)={vdd/2+0.69}
-.nodeset v(xdda.x1_tca)={vdd-0.26} v(xdda.x1_tcb)={vdd-0.26} v(xdda.x2_lc)={vdd-0.26}
+.nodeset v(xdda.x1.tail_a)={vdd/2+0.69}
+.nodeset v(xdda.x1.tail_b)={vdd/2+0.69}
+.nodeset v(xdda.x1.tca)={vdd-0.26}
+.nodeset v(xdda.x1.tcb)={vdd-0.26}
+.nodeset v(xdda.x2.lc)={vdd-0.26}
 .nodeset v(xservo.tail)={vdd/2+0.64} v(xservo.tail_s)={vdd-0.26}
 .nodeset v(xservo.dref)=0.5 v(xservo.dsense)=0.5 v(xservo.pref)={vdd-0.62} v(xservo.psense)={vdd-0.44} v(xservo.nsink)=0.35
 .nodeset v(xservo.keep_ref_1)={vdd-0.015} v(xservo.keep_ref_2)={vdd-0.034} v(xservo.keep_ref_3)={vdd-0.062}
@@ -37,8 +40,11 @@ xen vcm inn electrode
 .nodeset v(xservo.divref_1)={vdd-0.0068} v(xservo.divref_2)={vdd-0.015} v(xservo.divref_3)={vdd-0.027} v(xservo.divref_4)={vdd-0.046}
 .nodeset v(xservo.divsense_1)=0.0065 v(xservo.divsense_2)=0.015 v(xservo.divsense_3)=0.026 v(xservo.divsense_4)=0.045
 .nodeset v(xddaf.o1)=0.66 v(xddaf.o1x)=1.05
-.nodeset v(xddaf.x1_tail_a)={vdd/2+0.69} v(xddaf.x1_tail_b)={vdd/2+0.69}
-.nodeset v(xddaf.x1_tca)={vdd-0.26} v(xddaf.x1_tcb)={vdd-0.26} v(xddaf.x2_lc)={vdd-0.26}
+.nodeset v(xddaf.x1.tail_a)={vdd/2+0.69}
+.nodeset v(xddaf.x1.tail_b)={vdd/2+0.69}
+.nodeset v(xddaf.x1.tca)={vdd-0.26}
+.nodeset v(xddaf.x1.tcb)={vdd-0.26}
+.nodeset v(xddaf.x2.lc)={vdd-0.26}
 
 .control
 set num_threads=1
