@@ -1,3 +1,4 @@
+SHELL := bash
 VENV := build/venv
 PYTHON := $(VENV)/bin/python
 CONFIGS := $(wildcard signoff/*.toml)
@@ -6,7 +7,7 @@ RUNS := $(filter-out $(LOCKED),$(CONFIGS))
 CHANNEL_BENCHES := ac noise stability offset power cmrr psrr step startup
 BLOCK_BENCHES := bias first_stage dda_open_loop headroom servo_dc servo_sign
 
-.PHONY: setup tt blocks test pytest layout layout-png lu-b signoff pending
+.PHONY: setup tt blocks crossings test pytest layout layout-png lu-b signoff pending
 
 # a venv of its own, because an externally managed python refuses pip
 setup: $(VENV)/.installed
@@ -28,6 +29,23 @@ blocks: setup
 	  out=$$(signoff sim signoff/channel.toml $$bench --corner $$corner) || { echo "$$out"; exit 1; }; \
 	  echo "$$out" | sed -n 1p; \
 	done; done
+
+# every row and block bench at the crossings that ci does not run, failures kept in the log
+CROSSINGS := ss_2v7_0c_bcs ss_2v7_70c_bcs ss_3v6_70c_bcs ff_2v7_70c_bcs ff_2v7_70c_wcs \
+  ff_3v6_70c_wcs ss_3v6_0c_wcs tt_2v7_70c tt_3v6_0c
+comma := ,
+empty :=
+space := $(empty) $(empty)
+
+crossings: setup layout
+	@mkdir -p build/crossings
+	@status=0; \
+	signoff run crossings/crossings.toml --out build/crossings/signoff 2>&1 | tee build/crossings/signoff.log; \
+	[ $${PIPESTATUS[0]} -eq 0 ] || status=1; \
+	signoff sim crossings/crossings.toml $(BLOCK_BENCHES) --corner $(subst $(space),$(comma),$(CROSSINGS)) \
+	  --out build/crossings/blocks 2>&1 | tee build/crossings/blocks.log; \
+	[ $${PIPESTATUS[0]} -eq 0 ] || status=1; \
+	exit $$status
 
 pytest: setup
 	$(PYTHON) -m pytest -q tests
