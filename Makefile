@@ -30,7 +30,8 @@ blocks: setup
 	  echo "$$out" | sed -n 1p; \
 	done; done
 
-# every row and block bench at the crossings that ci does not run, failures kept in the log
+# every row and block bench at the crossings that ci does not run, failures kept in the logs
+# step and startup run again as block benches for their settling figures
 CROSSINGS := ss_2v7_0c_bcs ss_2v7_70c_bcs ss_3v6_70c_bcs ff_2v7_70c_bcs ff_2v7_70c_wcs \
   ff_3v6_70c_wcs ss_3v6_0c_wcs tt_2v7_70c tt_3v6_0c
 comma := ,
@@ -42,9 +43,12 @@ crossings: setup layout
 	@status=0; \
 	signoff run crossings/crossings.toml --out build/crossings/signoff 2>&1 | tee build/crossings/signoff.log; \
 	[ $${PIPESTATUS[0]} -eq 0 ] || status=1; \
-	signoff sim crossings/crossings.toml $(BLOCK_BENCHES) --corner $(subst $(space),$(comma),$(CROSSINGS)) \
+	signoff sim crossings/crossings.toml $(BLOCK_BENCHES) step startup \
+	  --corner $(subst $(space),$(comma),tt slow fast $(CROSSINGS)) \
 	  --out build/crossings/blocks 2>&1 | tee build/crossings/blocks.log; \
 	[ $${PIPESTATUS[0]} -eq 0 ] || status=1; \
+	$(PYTHON) crossings/table.py build/crossings/signoff/spec/values.csv build/crossings/blocks.log \
+	  > build/crossings/table.rst || status=1; \
 	exit $$status
 
 pytest: setup
