@@ -1,4 +1,4 @@
-dda first stage transconductance and flicker noise
+dda first stage transconductance and flicker noise, simulated on the stage's schematic
 
 .param vsup={vdd}
 vdd vdd 0 {vsup}

@@ -160,3 +160,134 @@ way, by working concrete cases through the changed servo. No finding makes a row
      - None needed. f_L stays within 83 to 99 Hz over the corners and mismatch
        samples, inside 30 to 300 Hz.
      - ``ac`` at every corner and its mismatch samples.
+
+First transistor channel
+------------------------
+
+The first transistor channel was reviewed once it met every row at tt, slow and
+fast. Every netlist, deck and post script was read, the step and startup
+waveforms were read at the three corners, the channel ran at seven crossings and
+over 100 mismatch seeds at tt, and every device's operating point was taken at
+four corners. Nothing missed a row. The findings below were mended in the
+schematic before the DDA was drawn. Figures are from ``signoff sim`` runs of
+2026-12-24 on the extracted DDA unless another run is named.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 28 8 34 25
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix as built
+     - Covered by
+   * - C1
+     - The gain was 26.58 dB at tt and reached 26.70 dB in a mismatch sample
+       at ff, 2.7 V, 70 C, 0.30 dB from the upper limit, while the row is
+       centred on 26.0 dB.
+     - medium
+     - R2 is 19 units (1/beta = 20) and C2 four 4.2 pF units, so f_p stays near
+       4.95 kHz. The gain is 26.16 / 26.08 / 26.23 dB at tt, slow and fast.
+     - ``ac`` at every corner and crossing, and the gain_mismatch row.
+   * - C2
+     - The main tail devices kept 43.9 mV over Vdsat at ss, 2.7 V, 0 C and 48 mV
+       at ss, 3.6 V, 70 C with bcs passives, against 50 mV, because the cascode
+       bias resistor falls with the bcs sheet while Vdsat rises when hot.
+     - medium
+     - The cascode bias resistor is about 310 kOhm. The least margin over the
+       three corners and nine crossings is 78 mV (servo tail at ss, 2.7 V,
+       70 C, bcs).
+     - ``headroom`` at every corner and in ``make crossings``.
+   * - C3
+     - recovery_ms and ready_ms are 1 ms everywhere because out stays inside its
+       swing, so neither shows the servo at work, and the startup bench powered
+       up with no electrode offset.
+     - medium
+     - ``step`` and ``startup`` print settle_ms, the time until the level under
+       the tone stays within 10 mV of its final value. The startup bench powers
+       up with no offset and with 50 mV of each sign. Settling takes 21 / 24 /
+       20 ms after a step and 26 / 29 / 24 ms after power-up at tt, slow and
+       fast.
+     - ``step`` and ``startup`` at every corner, and the tests of
+       ``settling_time``.
+   * - C4
+     - Every operating point needed dynamic gmin stepping, and some logs warned
+       of a singular matrix at xdda.x2.cz.
+     - medium
+     - The kit's models have no voltage limiting, so Newton started at 0 V ran
+       away. Nodesets that follow vdd on the high-impedance nodes took the
+       count from 127 notes over the benches at three corners to none.
+     - The run logs of every bench. The post scripts still fail on ngspice's
+       transient fallback.
+   * - C5
+     - ``headroom`` took Vdsat from typed constants, because devices inside a
+       cell are renumbered.
+     - low
+     - Bench-level copies of every tail device and cascode are set to the real
+       devices' voltages and their vdss is read.
+     - ``headroom`` (per-device margins and tail_margin_mv).
+   * - C6
+     - The netlists and this review named C2's bottom plate metal2, the bias
+       unit w=4u and the plan's review a hand calculation.
+     - low
+     - Corrected to Metal5, w=8u and the concrete cases that were worked.
+     - Read in the diff.
+   * - C7
+     - ``make setup`` installed with the first python3 on the path, which an
+       externally managed Python refuses.
+     - low
+     - numpy, scipy, pytest and klayout go into a venv under build/, and every
+       Python step runs from it. CI installs python3-venv where it is missing.
+     - ``.ci/run`` on a clean clone.
+
+Layout and model plan
+---------------------
+
+The plan for the drawn DDA and the model was reviewed in the same way before the
+layout was drawn.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 28 8 34 25
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix as built
+     - Covered by
+   * - L1
+     - After extraction the DDA is one flat subcircuit with renamed devices. The
+       noise post script found the load's share by device name and
+       ``first_stage`` instanced dda_first_stage, so both would fail, and
+       nodesets below the channel instance were no longer mapped.
+     - high
+     - ``noise`` prints the DDA's whole share (dda_noise_uvrms) by its instance
+       path. ``first_stage`` includes the stage's own schematic and says so in
+       its title. ``headroom`` reads copies at the bench's top level, and the
+       channel decks give nodes inside the drawn DDA by their extracted names.
+     - ``noise``, ``first_stage`` and ``headroom`` on the extracted DDA in CI.
+   * - L2
+     - The kit's LU.b passes an N+ shape when any part of it is near a tie. A
+       45 um strip of load devices with a tie at one end passes it and breaks
+       the rule as specified.
+     - medium
+     - layout/lu_b.py measures every point of N+ active outside an n-well
+       against the ties and prints the farthest distance. The drawn DDA has
+       ptap rows on both sides of the NMOS rows (farthest point 9.2 um).
+     - ``make lu-b`` in CI and tests/test_lu_b.py (the strip with one end tie
+       fails, with ties along it passes, a missing or unreadable GDS fails).
+   * - L3
+     - The tail headroom is least at slow and hot crossings, which CI does not
+       run.
+     - medium
+     - ``make crossings`` runs every row and block bench at nine crossings.
+     - doc/crossings.rst, on the schematic after the repairs and on the
+       extracted DDA.
+   * - L4
+     - model_f_high cannot catch a slip in C2 or R2, because the model and the
+       transistors read both from one netlist, and one C2 unit at half size
+       moves f_high by only 14%, inside 3.5 to 7 kHz at every corner.
+     - low
+     - The model's circuit fault will be a dropped digit in one unit, which
+       leaves the window and is caught by spec:f_high.
+     - The fault-model entry of signoff/pending until the model is built.

@@ -103,3 +103,53 @@ Tone gain biased by a settling offset
    offset that decays from 1 V (8 ms) read 0.57 dB high five periods after the
    step. A quadratic term was added to each window's fit, which brings that
    under 0.06 dB.
+
+Tail headroom short with low sheet resistance when hot
+   The 260 kOhm cascode bias resistor loses its drop with the bcs sheet while
+   Vdsat rises by about 27 mV from 0 to 70 C. The main tail devices fell to
+   46 mV over Vdsat at ss, 2.7 V, 70 C with bcs passives (``headroom`` at the
+   crossings). The resistor is now about 310 kOhm (l=1200u), which holds every
+   main device 78 mV or more over Vdsat and every cascode 159 mV or more at the
+   three corners and the nine crossings. A triode PMOS in its place followed
+   temperature but lost half its drop from 2.7 to 3.6 V.
+
+Headroom bench with typed Vdsat values
+   Fixed Vdsat constants missed the corner's own value and covered only the
+   first-stage tails. The bench now places a copy of each tail device and its
+   cascode at the bench's top level, sets it to the real device's node voltages
+   and reads its vdss, because names inside a cell are renumbered or, once
+   drawn, extracted.
+
+Operating points by gmin stepping
+   The kit's PSP and r3_cmc models have no voltage limiting, so a Newton solve
+   that starts the nanoampere and picoampere nodes at 0 V runs away, and every
+   operating point of every bench fell back to dynamic gmin stepping (127 notes
+   over the benches at three corners). The singular matrix at xdda.x2.cz was one
+   form of this, and moved to the divider nodes when Cc was turned round. Every
+   bench now sets nodesets that follow vdd on its high-impedance nodes, and the
+   startup bench sets the same nodes to 0 V with ``.ic`` because a ``uic``
+   transient starts from the nodesets. Mismatch sample 9 at tt also needed
+   nodesets on the servo's mirror nodes.
+
+Nodesets lost on the extracted DDA
+   Once the channel ran on the drawn DDA, every channel bench stopped with a
+   nodeset syntax error. signoff maps a schematic name (xdda.x1.tail_a) to the
+   extracted one (xdda.x1_tail_a) only below a cell that the deck instances
+   itself, not below xch, and ngspice stops on a nodeset whose node is missing
+   when its value is an expression. The channel decks now give the nodes inside
+   the drawn DDA by their extracted names. The decks that instance the DDA
+   themselves keep the schematic names.
+
+Channel loop inverted by coupling into nn
+   With the first extracted DDA in the channel, the stability bench gave a
+   channel margin of -73.6 deg at tt against 76.8 deg on the schematic, with the
+   loop gain starting at +91 deg. 2.7 fF from out to nn on adjacent Metal4
+   spines, and 33 fF from np to nn on neighbouring gate tracks, close a positive
+   loop through the DDA's gain of about 1e5 onto the 47 pF servo node. nn now
+   has the outer spine beside vss and its gate track away from np, and the
+   channel margin is 74.0 / 78.9 / 67.7 deg at tt, slow and fast.
+
+Cc over the input pair
+   In the first placement the 28 um Cc reached into the lower pair row, so out's
+   Metal5 plate lay over the pair's Metal3 tracks. DRC and LVS passed and the
+   layout picture showed it. The pair rows now start above Cc.
