@@ -97,7 +97,7 @@ def plate_pin(name, x):
 
 def mos(kind, w, l, ng, x, y, gate, source, drain, plate_bottom):
     """PCell transistor, its fingers tied by a poly bar under the active and a
-    Metal1 plate that reaches the gate tracks."""
+    Metal1 plate down to plate_bottom, with a neck on to its own gate track."""
     shapes = place(kind, {"w": w, "l": l, "ng": str(ng)}, x, y)
     strips = [box for box in shapes("Metal1") if box.height() > 1.0]
     fingers = [box for box in shapes("GatPoly") if box.height() > 1.0]
@@ -112,7 +112,9 @@ def mos(kind, w, l, ng, x, y, gate, source, drain, plate_bottom):
             square("Cont", centre + (index - (count - 1) / 2) * 0.4, y - 0.8, 0.16)
     rect("GatPoly", left, y - 1.0, right, y - 0.6)
     rect("Metal1", left, y - 0.6, right, plate_bottom)
-    pin(gate, fingers[0].center().x)
+    neck = fingers[0].center().x
+    rect("Metal1", neck - PAD / 2, plate_bottom, neck + PAD / 2, tracks[gate]["y"])
+    pin(gate, neck)
 
     for index, strip in enumerate(strips):
         pin(drain if index % 2 else source, strip.center().x)
@@ -195,14 +197,20 @@ PAIR = {
 }
 
 
-def pair_row(bottom, suffix, order):
-    for index, net in enumerate(["nn", "pp", "pn", "np"]):
-        track(net + suffix, net, bottom + 0.5 + index * PITCH)
-    y = bottom + 4.6
+def pair_row(bottom, suffix, order, gates):
+    shields = []
+    for index, net in enumerate(gates):
+        name = net + suffix
+        if net == "shield":
+            name = f"shield{index}{suffix}"
+            shields.append(name)
+        track(name, "vdd" if net == "shield" else net, bottom + 0.5 + index * PITCH)
+    y = bottom + 2.2 + (len(gates) - 1) * PITCH
     for index, net in enumerate(["o1", "o1x", "spa", "sna", "spb", "snb"]):
         track(net + suffix, net, y + 0.6 + index * PITCH)
-    track("tail_a" + suffix, "tail_a", y + 11.5)
-    track("tail_b" + suffix, "tail_b", y + 12.3)
+    # the tail that crosses the other well runs on the outer track, away from its gates
+    track(PAIR[order[0]]["tail"] + suffix, PAIR[order[0]]["tail"], y + 11.5)
+    track(PAIR[order[1]]["tail"] + suffix, PAIR[order[1]]["tail"], y + 12.3)
 
     # degeneration legs of the pair in the left well
     first = PAIR[order[0]]
@@ -217,18 +225,29 @@ def pair_row(bottom, suffix, order):
         a, b = pair["units"]
         for gate, source, drain in (a, b, b, a):
             x = mos("pmosHV", "40u", "4u", 4, x, y, gate + suffix, source + suffix, drain + suffix,
-                    bottom + 0.2)
+                    y - 1.1)
         end = x - GAP
         tap("ntap1", start, y + 11.0, end - start)
         rect("Metal1", start, y + 11.0, end, y + 12.7)
         pin(pair["tail"] + suffix, start + 0.5)
         well(start - 0.62, y - 0.62, end + 0.62, y + 12.24)
+        if side == "b" and order[0] == "b":
+            # spa and sna cross this well to reach the right one, so a Metal2 plate on tail_b
+            # screens nn's gates from them
+            rect("Metal2", start - 0.8, y + 1.85, end, y + 3.35)
+            rect("Metal2", start - 0.8, y + 1.85, start - 0.4, y + 12.0)
+            rect("Metal1", start - 0.8, y + 11.0, start, y + 12.7)
+            square("Via1", start - 0.6, y + 11.8, CUT)
         x = end + 0.62 + 2.5 + 0.62
+    for name in shields:
+        tracks[name]["pins"].append(end)
     return y + 12.7
 
 
-row_top = pair_row(30.0, "_1", "ab")
-row_top = pair_row(row_top + 2.0, "_2", "ba")
+# gate tracks from the bottom up. vdd shields keep pp and pn off nn, because a femtofarad from
+# either input carries the common mode into the servo's capacitor. vss would cost the PSRR from vss.
+row_top = pair_row(30.0, "_1", "ab", ["nn", "shield", "pp", "pn", "shield", "np"])
+row_top = pair_row(row_top + 2.0, "_2", "ba", ["shield", "nn", "shield", "pp", "pn", "shield", "np"])
 
 # tails, cascodes and the second-stage load in one vdd well
 
@@ -268,6 +287,9 @@ for name, entry in tracks.items():
         reach[net] = (min(low, level), max(high, level))
     else:
         rect("Metal3", min(pins) - PAD / 2, level - PAD / 2, max(pins) + PAD / 2, level + PAD / 2)
+
+# vss runs the whole length of nn's spine, between it and pp
+reach["vss"] = (min(reach["vss"][0], reach["nn"][0]), max(reach["vss"][1], reach["nn"][1]))
 
 for net, (low, high) in reach.items():
     spine = SPINE_X[net]

@@ -103,16 +103,31 @@ is one 28 x 28 um cap_cmim with its bottom plate on out.
 
 Each row of devices has horizontal Metal3 tracks, and a net that leaves its row
 runs on a vertical Metal4 spine at the left edge, where every port is labelled.
-nn has the outer spine, beside vss. In the channel nn is a servo node of about
-47 pF, and a few fF from out or np close a positive loop through the DDA.
+nn has the outer spine, and the vss spine runs beside it over its whole length.
+In the channel nn is a servo node of about 47 pF at a very high impedance. A few
+fF from out or np close a positive loop through the DDA. Capacitance from a net
+that carries the inputs' common mode (pp, pn and the first pair's sources and
+tail) moves nn by its ratio to 47 pF, and nn enters the DDA with the electrodes'
+weight, so the CMRR falls to about 20 log(47 pF / C). With nn's gate track beside
+pp it was 64 dB.
+
+The gate tracks under each row therefore run nn, vdd, pp, pn, vdd, np from the
+bottom up, and the upper row has one more vdd track below nn. Each gate reaches
+only its own track, through a Metal1 neck one track wide. In the upper row the
+first pair's source tracks cross the feedback pair's well, so a Metal2 plate on
+tail_b lies between them and nn's gates, and the tail track that crosses the
+other well takes the outer position. The shields are on vdd, because the PSRR
+from vss has the smaller margin.
 
 ![DDA layout](doc/dda_layout.png)
 
 | Figure | tt | slow | fast |
 |---|---|---|---|
-| Follower phase margin, extracted, 2 pF (deg) | 72.4 | 77.5 | 65.1 |
+| Follower phase margin, extracted, 2 pF (deg) | 72.3 | 77.5 | 65.1 |
 
-The drawn cell is 17,701 um2, with 1.11 pF of extracted wiring capacitance.
+The drawn cell is 18,560 um2, with 1.21 pF of extracted wiring capacitance.
+pp and pn couple 0.4 fF into nn in the extracted netlist, and the channel's CMRR
+at 1 kHz on it is 85.5 dB at tt, worst over ten mismatch samples.
 
 ## Files
 
