@@ -153,3 +153,19 @@ Cc over the input pair
    In the first placement the 28 um Cc reached into the lower pair row, so out's
    Metal5 plate lay over the pair's Metal3 tracks. DRC and LVS passed and the
    layout picture showed it. The pair rows now start above Cc.
+
+Common mode into nn through the input tracks
+   On the extracted DDA the CMRR at 1 kHz was 63.6 to 63.8 dB in every mismatch
+   sample (``cmrr``), against 90 dB on the schematic. nn's gate track ran beside
+   pp's under both pair rows, and every gate plate ran under all four gate
+   tracks, which gave 26.7 fF from pp and 1.5 fF from pn. nn is the servo's
+   integrating node with about 47 pF to vcm, so the common mode moved it by the
+   ratio of those couplings to 47 pF. The gate tracks now run nn, vdd, pp, pn,
+   vdd, np, with one more vdd track below nn in the upper row. Each gate reaches
+   only its own track through a narrow neck, and the vss spine runs the whole
+   length of nn's spine. A Metal2 plate on tail_b screens nn's gates where the
+   other pair's source tracks cross their well. pp and pn now couple 0.4 fF into
+   nn, and the CMRR is 85.5 to 85.7 dB. The vdd shields cost PSRR from vdd
+   (86.2 to 60.1 dB), because the 45 fF from nn to vdd stands against C_s in
+   the same way. Shields on vss would have left PSRR from vss 1.8 dB above its
+   limit, and the DDA has no vcm pin to tie them to.
