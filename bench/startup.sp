@@ -3,7 +3,12 @@ channel power-up, supply, reference and vcm ramped from zero in 100 us, with and
 .param offsetv=0
 vdd vdd 0 dc {vdd} pwl(0 0 100u {vdd})
 vss vss 0 0
-iref iref vss dc 1u pwl(0 0 100u 1u)
+
+* the chip's bias sinks iref through an nmos mirror, which cannot pull the pin below vss while
+* vdd is still low. An ideal sink there stopped the transient with a timestep too small.
+isink 0 sinkd dc 1u pwl(0 0 100u 1u)
+xsinkd sinkd sinkd vss vss sg13_hv_nmos w=4u l=4u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
+xsinkm iref sinkd vss vss sg13_hv_nmos w=4u l=4u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
 riref iref vss 100meg
 vcmq vcmq 0 dc {vdd/2} pwl(0 0 100u {vdd/2})
 rvcm vcmq vcm 1k
