@@ -25,11 +25,11 @@ xen sn inn electrode
 xch vdd vss iref vcm inp inn out channel
 cnext out vss 2p
 
-.nodeset v(out)={vdd/2} v(xch.nn)={vdd/2}
+.nodeset v(out)={vdd/2} v(xch.nn)={vdd/2} v(sinkd)=0.75 v(iref)={vdd-1.2}
 .include bench/channel_nodesets.spice
 
 * uic would start from the nodesets, which leave c_s charged to vdd/2
-.ic v(out)=0 v(xch.nn)=0
+.ic v(out)=0 v(xch.nn)=0 v(sinkd)=0 v(iref)=0
 .include bench/channel_discharged.spice
 
 .control

@@ -169,3 +169,11 @@ Common mode into nn through the input tracks
    (86.2 to 60.1 dB), because the 45 fF from nn to vdd stands against C_s in
    the same way. Shields on vss would have left PSRR from vss 1.8 dB above its
    limit, and the DDA has no vcm pin to tie them to.
+
+Startup stopped at low supply
+   In the first crossings run on the drawn DDA the startup bench stopped at tt
+   with a timestep too small at 7.4 us, on iref, while vdd was 0.24 V. The bench
+   sank iref with an ideal source, which pulled the pin below vss while the bias
+   diode could not yet carry the current. iref is now sunk through an NMOS
+   mirror, as the chip's shared bias will, with its own nodeset and a
+   discharged start.
