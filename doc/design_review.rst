@@ -169,8 +169,9 @@ fast. Every netlist, deck and post script was read, the step and startup
 waveforms were read at the three corners, the channel ran at seven crossings and
 over 100 mismatch seeds at tt, and every device's operating point was taken at
 four corners. Nothing missed a row. The findings below were mended in the
-schematic before the DDA was drawn. Figures are from ``signoff sim`` runs of
-2026-12-24 on the extracted DDA unless another run is named.
+schematic before the DDA was drawn. Figures are from the ``make crossings`` run
+of 2026-12-24 on the extracted DDA (doc/crossings.rst) unless another run is
+named.
 
 .. list-table::
    :header-rows: 1
@@ -187,7 +188,7 @@ schematic before the DDA was drawn. Figures are from ``signoff sim`` runs of
        centred on 26.0 dB.
      - medium
      - R2 is 19 units (1/beta = 20) and C2 four 4.2 pF units, so f_p stays near
-       4.95 kHz. The gain is 26.16 / 26.08 / 26.23 dB at tt, slow and fast.
+       4.95 kHz. The gain is 26.15 / 26.07 / 26.22 dB at tt, slow and fast.
      - ``ac`` at every corner and crossing, and the gain_mismatch row.
    * - C2
      - The main tail devices kept 43.9 mV over Vdsat at ss, 2.7 V, 0 C and 48 mV
@@ -206,7 +207,7 @@ schematic before the DDA was drawn. Figures are from ``signoff sim`` runs of
      - ``step`` and ``startup`` print settle_ms, the time until the level under
        the tone stays within 10 mV of its final value. The startup bench powers
        up with no offset and with 50 mV of each sign. Settling takes 21 / 24 /
-       20 ms after a step and 26 / 29 / 24 ms after power-up at tt, slow and
+       20 ms after a step and 26 / 29 / 23 ms after power-up at tt, slow and
        fast.
      - ``step`` and ``startup`` at every corner, and the tests of
        ``settling_time``.
@@ -216,7 +217,9 @@ schematic before the DDA was drawn. Figures are from ``signoff sim`` runs of
      - medium
      - The kit's models have no voltage limiting, so Newton started at 0 V ran
        away. Nodesets that follow vdd on the high-impedance nodes took the
-       count from 127 notes over the benches at three corners to none.
+       count from 127 notes over the benches at three corners to none
+       (``signoff sim`` of every bench on the schematic). The crossings run
+       on the extracted DDA has four, in ``headroom`` at ss_3v6_0c_wcs.
      - The run logs of every bench. The post scripts still fail on ngspice's
        transient fallback.
    * - C5
@@ -273,7 +276,7 @@ layout was drawn.
      - medium
      - layout/lu_b.py measures every point of N+ active outside an n-well
        against the ties and prints the farthest distance. The drawn DDA has
-       ptap rows on both sides of the NMOS rows (farthest point 9.2 um).
+       ptap rows on both sides of the NMOS rows (farthest point 9.15 um).
      - ``make lu-b`` in CI and tests/test_lu_b.py (the strip with one end tie
        fails, with ties along it passes, a missing or unreadable GDS fails).
    * - L3

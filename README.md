@@ -28,40 +28,95 @@ and absorbs the electrodes' DC offset.
 
 ## Results
 
-Schematic figures of the transistor channel, from the `signoff run
-signoff/channel.toml` that `.ci/run` made on a clean clone on 2026-12-23
-(build/signoff/channel/spec/values.csv). Mismatch rows take ten fixed-seed
-samples at tt. Nothing is drawn or extracted yet, and the Python model is not
-built, so no figure here is extracted or model.
+The table holds two runs. The schematic columns are the channel with the DDA's
+schematic and its estimated wire loads, from `signoff sim
+crossings/crossings.toml` of every bench at commit 5de06ce (2026-12-24), after
+the bias and nodeset repairs and before R2 was cut from 20 to 19 units, so its
+gain sits 0.43 dB higher. Its mismatch rows are `signoff sim
+signoff/channel.toml ac offset cmrr --corner tt` at the same commit. The
+extracted columns are the channel on the drawn DDA's extracted netlist, from
+the `signoff run` of `make crossings` at commit 89211b7 (2026-12-24,
+build/crossings/signoff/spec/values.csv), whose tt, slow and fast corners are
+the ones that CI runs. signoff's values.csv labels these rows schematic, because
+the bias, servo and divider in them are still schematic. Mismatch rows take ten
+fixed-seed samples at tt. The model is not built yet, so no figure here is a
+model figure.
 
-| Row | Limit | tt | slow | fast |
-|---|---|---|---|---|
-| Midband gain at 1 kHz | 25 to 27 dB | 26.58 | 26.50 | 26.65 |
-| Midband gain, mismatch samples | 25 to 27 dB | 26.47 to 26.64 | | |
-| Upper -3 dB corner | 3.5 to 7 kHz | 4.88 | 4.09 | 5.90 |
-| Lower -3 dB corner | 30 to 300 Hz | 90.8 | 86.7 | 91.3 |
-| Input noise, 100 Hz to 5 kHz | at most 14 uVrms | 7.23 | 7.05 | 7.63 |
-| Phase margin, full feedback, 2 pF | at least 55 deg | 73.5 | 78.2 | 66.5 |
-| Gain drop at +-50 mV electrode offset | at most 1 dB | 0.023 | 0.019 | 0.028 |
-| Gain drop, mismatch samples, worst | at most 1 dB | 0.052 | | |
-| Power at 3.3 V, 27 C | at most 100 uW | 64.9 | 64.8 | 65.0 |
-| Recovery from a 50 mV offset step | at most 40 ms | 1 | 1 | 1 |
-| Power-up until the tone is in band | at most 1000 ms | 1 | 1 | 1 |
-| CMRR at 1 kHz, mismatch samples, worst (stretch) | at least 70 dB | 90.2 | | |
-| PSRR from vdd at 1 kHz (stretch) | at least 50 dB | 86.5 | 87.1 | 85.8 |
-| PSRR from vss at 1 kHz (stretch) | at least 50 dB | 56.2 | 56.7 | 55.7 |
+| Row | Limit | Schematic tt | slow | fast | Extracted tt | slow | fast |
+|---|---|---|---|---|---|---|---|
+| Midband gain at 1 kHz (dB) | 25 to 27 | 26.58 | 26.50 | 26.65 | 26.15 | 26.07 | 26.22 |
+| Midband gain, mismatch samples (dB) | 25 to 27 | 26.47 to 26.64 | | | 26.09 to 26.26 | | |
+| Upper -3 dB corner (kHz) | 3.5 to 7 | 4.88 | 4.09 | 5.90 | 4.89 | 4.09 | 5.91 |
+| Lower -3 dB corner (Hz) | 30 to 300 | 90.8 | 86.7 | 91.2 | 86.4 | 82.5 | 86.8 |
+| Input noise, 100 Hz to 5 kHz (uVrms) | at most 14 | 7.23 | 7.05 | 7.63 | 7.23 | 7.04 | 7.62 |
+| Phase margin, full feedback, 2 pF (deg) | at least 55 | 73.6 | 78.2 | 66.6 | 71.8 | 76.9 | 64.6 |
+| Gain drop at +-50 mV electrode offset (dB) | at most 1 | 0.024 | 0.019 | 0.028 | 0.024 | 0.020 | 0.028 |
+| Gain drop, mismatch samples, worst (dB) | at most 1 | 0.053 | | | 0.035 | | |
+| Power at 3.3 V, 27 C (uW) | at most 100 | 64.9 | 64.8 | 64.9 | 64.9 | 64.8 | 64.9 |
+| Recovery from a 50 mV offset step (ms) | at most 40 | 1 | 1 | 1 | 1 | 1 | 1 |
+| Power-up until the tone is in band (ms) | at most 1000 | 1 | 1 | 1 | 1 | 1 | 1 |
+| CMRR at 1 kHz, mismatch samples, worst (dB, stretch) | at least 70 | 90.1 | | | 85.5 | | |
+| PSRR from vdd at 1 kHz (dB, stretch) | at least 50 | 86.5 | 87.1 | 85.8 | 60.1 | 60.9 | 59.2 |
+| PSRR from vss at 1 kHz (dB, stretch) | at least 50 | 56.2 | 56.7 | 55.7 | 54.7 | 55.2 | 54.2 |
 
 Recovery and power-up are resolved to one tone period (1 ms). out stays inside
 its swing through a 50 mV step at every corner, so the tone is back in band one
-period after the step while the servo is still moving nn. In the same
-run's ten mismatch samples of the offset bench, out rests between -2.6 and
-+4.9 mV from vcm at 0 and +-50 mV of electrode offset (sigma 2.3 mV at zero
-offset), against the bench's 30 mV check.
+period after the step while the servo is still moving nn. The servo's own
+settling shows in settle_ms of the step and startup benches: out is back within
+10 mV of its final level 21 / 24 / 20 ms after a 50 mV step and 26 / 29 / 23 ms
+after power-up with 50 mV of electrode offset, at tt, slow and fast on the
+extracted DDA (build/crossings/blocks.log of the same `make crossings`).
+doc/crossings.rst has every row at the nine crossings that CI does not run.
 
-The servo's C_s has its bottom plates on nn, so the layout must draw a metal4
-plate tied to vcm under them. The schematic carries that plate's estimated
-loads. Without it the PSRR from vss fell to 38 dB in a design run. What is not met or not
-built yet is listed in `signoff/pending`.
+The extracted DDA costs CMRR and PSRR from vdd. Both come from capacitance onto
+nn, the servo's 47 pF integrating node (see Layout). The servo's C_s has its
+bottom plates on nn, so the servo's layout must draw a metal4 plate tied to vcm
+under them. The schematic carries that plate's estimated loads. Without it the
+PSRR from vss fell to 38 dB in a design run. What is not met or not built yet is
+listed in `signoff/pending`.
+
+## Checks
+
+`make test` runs, in order: the pytest suite (measurements, raw-file reader,
+post scripts, the feedback generator and the LU.b script), `make layout`, the
+own LU.b measurement on the drawn DDA, the block benches at tt, slow and fast,
+`signoff run` on signoff/channel.toml and signoff/dda.toml, and prints the
+pending list. signoff/dda.toml holds the drawn DDA to the kit's DRC deck with
+the recommended rules switched on, to LVS against netlist/dda.spice, and to the
+follower's phase margin on its extracted netlist at the three corners.
+signoff/channel.toml holds every row of the specification on the channel with
+the extracted DDA.
+
+- The wide-metal spacing rules of the specification (M1.e, M1.f, Mn.e, Mn.f and
+  TM2.bR) are in the kit's DRC deck with the specification's widths, runs and
+  spaces, and that deck runs with the recommended rules on, so the project does
+  not measure them again.
+- The kit's deck implements LU.b so that an N+ shape passes when any part of it
+  is near a substrate tie. The specification asks that every part is within
+  20 um. layout/lu_b.py measures that form on build/gds/dda.gds (N+ active
+  outside an n-well, less the ties grown by 20 um, must be empty) and prints the
+  farthest N+ point's distance to its nearest tie, 9.15 um on the drawn DDA.
+
+Two planted faults are [[fault]] entries, each a patch in tests/faults that
+signoff applies to a copy: R1 with a dropped digit, caught by the gain row, and
+a feedback-pair well tied to the other pair's tail in layout/dda.py, caught by
+LVS.
+
+Not checked:
+
+- Antennas and the voltage across each device, which signoff does not check.
+  Every device is sg13_hv and the supply is at most 3.6 V.
+- The bias, servo and divider are not drawn. They are simulated from their
+  schematics with estimated wire loads, and their area is not measured.
+- The channel benches give nodes inside the drawn DDA by their extracted names
+  (doc/failures.rst, nodesets lost on the extracted DDA), so they run only on
+  the extracted DDA and no longer on its schematic.
+- The first-stage bench simulates the stage's own schematic without wire loads,
+  because the drawn DDA has no first-stage subcircuit. Its figures are
+  schematic.
+- The crossings are not run in CI. `make crossings` runs them, and
+  doc/crossings.rst records its results.
+- The Python model and its model_f_high row are not built yet.
 
 ## Tools
 
@@ -72,7 +127,8 @@ The project needs these on the machine:
   off. SIGNOFF OPEN means that everything that failed is on the pending list.
 - ngspice 45 with the IHP SG13G2 kit under `$PDK_ROOT/ihp-sg13g2`.
 - KLayout 0.30 with the kit's PCell library, for the DDA's layout.
-- Python 3 with numpy, scipy and pytest, which `make setup` installs.
+- Python 3 with venv. `make setup` installs numpy, scipy, pytest and klayout into
+  build/venv, and every Python step runs from there.
 
 ## Use
 
@@ -84,7 +140,9 @@ make test    # the measurement tests, signoff run on each configuration, the pen
 ```
 
 `.ci/run` calls `make test`. `make blocks` runs the block benches (bias, first
-stage, open-loop DDA, headroom, servo sweep and sign) at the three corners.
+stage, open-loop DDA, headroom, servo sweep and sign) at the three corners,
+`make lu-b` measures LU.b on the drawn DDA, and `make crossings` runs every row
+and block bench at the nine crossings (about 10 minutes on 8 cores).
 `make layout` draws the DDA into build/gds/dda.gds, which `signoff run
 signoff/dda.toml` checks and extracts, and `make layout-png` redraws
 doc/dda_layout.png from it.
@@ -123,9 +181,11 @@ from vss has the smaller margin.
 
 | Figure | tt | slow | fast |
 |---|---|---|---|
-| Follower phase margin, extracted, 2 pF (deg) | 72.3 | 77.5 | 65.1 |
+| Follower phase margin, extracted, 2 pF (deg) | 72.4 | 77.5 | 65.1 |
 
-The drawn cell is 18,560 um2, with 1.21 pF of extracted wiring capacitance.
+The figures are from `signoff run signoff/dda.toml` in the clean-clone CI run of
+2026-12-24. The drawn cell is 18,560 um2, with 1.21 pF of extracted wiring
+capacitance.
 pp and pn couple 0.4 fF into nn in the extracted netlist, and the channel's CMRR
 at 1 kHz on it is 85.5 dB at tt, worst over ten mismatch samples.
 
@@ -136,7 +196,8 @@ at 1 kHz on it is 85.5 dB at tt, worst over ten mismatch samples.
 | netlist/ | The block subcircuits (bias, dda_first_stage, dda_second_stage, dda, feedback, servo) and channel.spice, which only wires them. feedback.spice is typed out by make_feedback.py, and a test holds the two equal. |
 | bench/ | The ngspice decks, the electrode model and the supply fixture. |
 | nerveband/ | The raw-file reader, the measurements and the post scripts of the channel benches. |
-| layout/ | dda.py, which draws the DDA, and plot.py, which draws its picture. |
+| layout/ | dda.py, which draws the DDA, plot.py, which draws its picture, and lu_b.py, which measures LU.b. |
 | signoff/ | channel.toml, dda.toml (the drawn DDA), their locked limits files and the pending list. |
+| crossings/ | crossings.toml, which adds the nine crossings to the channel's configuration, and table.py, which prints the tables of doc/crossings.rst. |
 | tests/ | pytest for the measurements, inputs in tests/cases and planted faults in tests/faults. |
-| doc/ | The design review table and the design failures. |
+| doc/ | The design review tables, the design failures, the crossings and the layout picture. |
