@@ -37,7 +37,8 @@ signoff/channel.toml ac offset cmrr --corner tt` at the same commit. The
 extracted columns are the channel on the drawn DDA's extracted netlist, from
 the `signoff run` of `make crossings` at commit 89211b7 (2026-12-24,
 build/crossings/signoff/spec/values.csv), whose tt, slow and fast corners are
-the ones that CI runs. signoff's values.csv labels these rows schematic, because
+the ones that CI runs. The clean-clone CI run of commit 81671f7 gave the same
+figures at those three corners. signoff's values.csv labels these rows schematic, because
 the bias, servo and divider in them are still schematic. Mismatch rows take ten
 fixed-seed samples at tt. The model is not built yet, so no figure here is a
 model figure.
