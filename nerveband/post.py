@@ -193,24 +193,33 @@ def psrr():
     figure("psrr_vss_db", rejection(from_vss, from_vss["v(vss)"], gain))
 
 
+def tone_runs(plots, labels, t_start, reference, prefix):
+    """Recovery of the tone's gain and settling of out's level in each transient run.
+
+    Prints each run's figures under its label and the worst of each as
+    {prefix}_ms and settle_ms.
+    """
+    times = []
+    settles = []
+    for run, label in zip(plots_of(plots, "Transient Analysis", len(labels)), labels):
+        time, out = run["time"].real, run["v(out)"].real
+        seconds = recovery_time(time, out, TONE_HZ, TONE_V, t_start, reference)
+        figure(f"{prefix}_{label}_ms", seconds * 1e3)
+        times.append(seconds)
+        settle = settling_time(time, out, TONE_HZ, t_start, SETTLED_V)
+        figure(f"settle_{label}_ms", settle * 1e3)
+        settles.append(settle)
+    figure("ac_gain_db", reference)
+    figure(f"{prefix}_ms", worst(times) * 1e3)
+    figure("settle_ms", worst(settles) * 1e3)
+
+
 def step():
     plots = open_run("step.raw")
     check_rest(plots_of(plots, "Operating Point", 1))
     sweep = plots_of(plots, "AC Analysis", 1)[0]
     reference = gain_db_at(sweep["frequency"].real, differential_gain(sweep, minus="v(sx)"), TONE_HZ)
-    times = []
-    settles = []
-    for run, sign in zip(plots_of(plots, "Transient Analysis", 2), ("pos", "neg")):
-        time, out = run["time"].real, run["v(out)"].real
-        seconds = recovery_time(time, out, TONE_HZ, TONE_V, STEP_AT_S, reference)
-        figure(f"recovery_{sign}_ms", seconds * 1e3)
-        times.append(seconds)
-        settle = settling_time(time, out, TONE_HZ, STEP_AT_S, SETTLED_V)
-        figure(f"settle_{sign}_ms", settle * 1e3)
-        settles.append(settle)
-    figure("ac_gain_db", reference)
-    figure("recovery_ms", worst(times) * 1e3)
-    figure("settle_ms", worst(settles) * 1e3)
+    tone_runs(plots, ("pos", "neg"), STEP_AT_S, reference, "recovery")
 
 
 def startup():
@@ -218,19 +227,7 @@ def startup():
     check_rest(plots_of(plots, "Operating Point", 1))
     sweep = plots_of(plots, "AC Analysis", 1)[0]
     reference = gain_db_at(sweep["frequency"].real, differential_gain(sweep, minus="v(sx)"), TONE_HZ)
-    times = []
-    settles = []
-    for run, offset in zip(plots_of(plots, "Transient Analysis", 3), ("zero", "pos", "neg")):
-        time, out = run["time"].real, run["v(out)"].real
-        seconds = recovery_time(time, out, TONE_HZ, TONE_V, 0.0, reference)
-        figure(f"ready_{offset}_ms", seconds * 1e3)
-        times.append(seconds)
-        settle = settling_time(time, out, TONE_HZ, 0.0, SETTLED_V)
-        figure(f"settle_{offset}_ms", settle * 1e3)
-        settles.append(settle)
-    figure("ac_gain_db", reference)
-    figure("ready_ms", worst(times) * 1e3)
-    figure("settle_ms", worst(settles) * 1e3)
+    tone_runs(plots, ("zero", "pos", "neg"), 0.0, reference, "ready")
 
 
 BENCHES = {function.__name__: function for function in
