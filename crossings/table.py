@@ -29,11 +29,13 @@ LINE = re.compile(r"^(\w+) (\w+)(?: [^:]*)?: (.*)$")
 
 
 def read_rows(path):
-    """Values by (row, corner). The power row is taken at 3.3 V and 27 C, and its 'where'
-    carries those after the corner's name."""
+    """Values by (row, corner), without the mismatch samples. The power row is taken at
+    3.3 V and 27 C, and its 'where' carries those after the corner's name."""
     values = {}
     with open(path, newline="") as stream:
         for record in csv.DictReader(stream):
+            if " sample " in record["where"]:
+                continue
             corner = record["where"].split(" ")[0]
             values[(record["row"], corner)] = float(record["value"])
     return values
@@ -76,7 +78,7 @@ def main(argv):
         return 2
     rows = read_rows(argv[1])
     blocks = read_blocks(argv[2])
-    corners = list(dict.fromkeys(where for (_, where) in rows if "sample" not in where))
+    corners = list(dict.fromkeys(corner for (_, corner) in rows))
     if not corners or not blocks:
         print("table: no rows or no block figures found", file=sys.stderr)
         return 1
