@@ -1,4 +1,5 @@
 import math
+from collections import namedtuple
 
 import numpy as np
 
@@ -7,6 +8,9 @@ MIN_PERIODS = 4
 
 class MeasurementError(ValueError):
     pass
+
+
+ServoTransfer = namedtuple("ServoTransfer", "gm i_zero i_source i_sink linear_range")
 
 
 def _sweep(freq, values):
@@ -223,3 +227,91 @@ def worst(values, larger_is_worse=True):
     if np.any(np.isnan(values)):
         raise MeasurementError("a value is NaN")
     return float(values.max() if larger_is_worse else values.min())
+
+
+
+def _transfer(x, y, what):
+    x = np.asarray(x, dtype=float)
+    y = np.asarray(y, dtype=float)
+    if x.ndim != 1 or x.shape != y.shape or len(x) < 3:
+        raise MeasurementError(f"{what} must be 1-D arrays of one length, at least 3 points")
+    if not (np.all(np.isfinite(x)) and np.all(np.isfinite(y))):
+        raise MeasurementError(f"{what} holds a value that is not finite")
+    if np.any(np.diff(x) <= 0):
+        raise MeasurementError(f"{what} must be rising in its input")
+    if not x[0] < 0 < x[-1]:
+        raise MeasurementError(f"{what} from {x[0]:g} to {x[-1]:g} V does not span 0 V")
+    return x, y
+
+
+def _edges(outside, start):
+    """First index at or above start, and first below it walking down, where outside holds.
+
+    None for a side where it never does.
+    """
+    edges = []
+    for indices in (np.arange(start, len(outside)), np.arange(start - 1, -1, -1)):
+        found = np.flatnonzero(outside[indices])
+        edges.append(int(indices[found[0]]) if found.size else None)
+    return edges
+
+
+def servo_transfer(v_diff, i_nn):
+    """DC transfer of the servo from a sweep of out - vcm (V) against the current into nn (A).
+
+    The sweep must hold a point at exactly 0 V, where gm is the slope from its two
+    neighbours. linear_range is read at the first sweep point out from 0 V whose
+    local gm is at most gm / 2, so its resolution is one step.
+    """
+    v_diff, i_nn = _transfer(v_diff, i_nn, "servo sweep")
+    zero = np.flatnonzero(v_diff == 0)
+    if zero.size == 0:
+        raise MeasurementError("servo sweep has no point at exactly 0 V")
+    zero = int(zero[0])
+
+    local_gm = -np.gradient(i_nn, v_diff)
+    gm = float(local_gm[zero])
+    if not gm > 0:
+        raise MeasurementError(f"servo gm at 0 V is {gm:g} S, so the current into nn "
+                               "does not fall as out rises")
+
+    high, low = _edges(local_gm <= gm / 2, zero + 1)
+    for edge, side in ((high, "high"), (low, "low")):
+        if edge is None:
+            raise MeasurementError(f"servo gm does not fall to half on the {side} side of the sweep")
+
+    i_source = float(i_nn.max())
+    i_sink = float(-i_nn.min())
+    if i_source <= 0 or i_sink <= 0:
+        raise MeasurementError(f"servo current runs from {-i_sink:g} to {i_source:g} A, "
+                               "so it does not both source and sink")
+    linear_range = float(min(v_diff[high], -v_diff[low]))
+    return ServoTransfer(gm, float(i_nn[zero]), i_source, i_sink, linear_range)
+
+
+def output_swing(v_in, v_out, tolerance=0.01):
+    """(low, high): v_out's range over the stretch around v_in = 0 where d v_out / d v_in stays within tolerance of its value at v_in = 0.
+
+    The stretch ends on each side before the first point whose slope is below
+    (1 - tolerance) times the slope at 0 V, which is interpolated when no point
+    lies exactly there. Resolution is one step.
+    """
+    v_in, v_out = _transfer(v_in, v_out, "swing sweep")
+    if not 0 < tolerance < 1:
+        raise MeasurementError(f"tolerance {tolerance:g} is not between 0 and 1")
+    slope = np.gradient(v_out, v_in)
+    middle = float(np.interp(0.0, v_in, slope))
+    if middle == 0:
+        raise MeasurementError("output does not move with the input at 0 V")
+
+    start = int(np.searchsorted(v_in, 0.0))
+    high, low = _edges(slope / middle < 1 - tolerance, start)
+    for edge, side in ((high, "high"), (low, "low")):
+        if edge is None:
+            raise MeasurementError(f"slope stays within {tolerance:g} of its value at 0 V "
+                                   f"up to the {side} end of the sweep")
+    if high == start and low == start - 1:
+        raise MeasurementError(f"slope is not within {tolerance:g} of its value at 0 V "
+                               "at either point around 0 V")
+    inside = v_out[low + 1:high]
+    return float(inside.min()), float(inside.max())

@@ -6,7 +6,8 @@ from scipy.integrate import quad
 
 from conftest import run_ngspice
 from nerveband.measure import (MeasurementError, corners, gain_db_at, integrated_noise, loop_crossings,
-                               phase_margin, recovery_time, settling_time, tian_loop_gain, tone_gains, worst)
+                               output_swing, phase_margin, recovery_time, servo_transfer, settling_time,
+                               tian_loop_gain, tone_gains, worst)
 from nerveband.rawfile import find_plot, read_raw, select_plots
 
 FREQ = np.logspace(0, 6, 301)
@@ -330,3 +331,163 @@ def test_worst_of_nothing_raises():
 def test_worst_with_nan_raises():
     with pytest.raises(MeasurementError, match="NaN"):
         worst([0.4, float("nan")])
+
+
+# servo transfer
+
+GM_S = 1.3e-9
+HALF_GM = math.atanh(1 / math.sqrt(2))
+
+
+def servo_current(v, i_source, i_sink, i_zero=0.0):
+    """i_zero - I tanh(gm v / I), with I = i_source below 0 V and i_sink above it.
+
+    The local gm is gm / cosh^2, so it falls to half where tanh = 1 / sqrt(2).
+    """
+    limit = np.where(v < 0, i_source, i_sink)
+    return i_zero - limit * np.tanh(GM_S * v / limit)
+
+
+SERVO_SWEEP = np.arange(-3000, 3001) * 1e-4
+
+
+@pytest.mark.parametrize("i_source, i_sink", [(130e-12, 90e-12), (90e-12, 130e-12)])
+@pytest.mark.parametrize("i_zero", [0.0, 4e-12, -6e-12])
+def test_servo_transfer_of_tanh(i_source, i_sink, i_zero):
+    found = servo_transfer(SERVO_SWEEP, servo_current(SERVO_SWEEP, i_source, i_sink, i_zero))
+    assert found.gm == pytest.approx(GM_S, rel=1e-6)
+    assert found.i_zero == pytest.approx(i_zero, abs=1e-18)
+
+    # the sweep ends at 0.3 V, so neither current reaches its limit
+    assert found.i_source == pytest.approx(i_zero + i_source * math.tanh(GM_S * 0.3 / i_source), rel=1e-9)
+    assert found.i_sink == pytest.approx(i_sink * math.tanh(GM_S * 0.3 / i_sink) - i_zero, rel=1e-9)
+
+    nearer = HALF_GM * min(i_source, i_sink) / GM_S
+    assert nearer == pytest.approx(0.0610, abs=1e-4)
+    assert nearer <= found.linear_range <= nearer + 1e-4
+
+
+def test_servo_transfer_on_the_benchs_grid():
+    """Two 1 mV halves swept out from 0 V and joined, as the servo_dc bench gives them."""
+    sweep = np.concatenate((-np.arange(1450, 0, -1) * 1e-3, np.arange(0, 1401) * 1e-3))
+    found = servo_transfer(sweep, servo_current(sweep, 128e-12, 129e-12))
+    assert found.gm == pytest.approx(GM_S, rel=1e-4)
+    nearer = HALF_GM * 128e-12 / GM_S
+    assert nearer <= found.linear_range <= nearer + 1e-3
+
+
+@pytest.mark.parametrize("start, side", [(-0.08, "low"), (-0.3, "high")])
+def test_servo_gm_that_never_halves_raises(start, side):
+    sweep = SERVO_SWEEP[SERVO_SWEEP >= start]
+    if side == "high":
+        sweep = sweep[sweep <= 0.05]
+    with pytest.raises(MeasurementError, match=f"{side} side"):
+        servo_transfer(sweep, servo_current(sweep, 130e-12, 90e-12))
+
+
+def test_servo_current_rising_with_out_raises():
+    with pytest.raises(MeasurementError, match="does not fall"):
+        servo_transfer(SERVO_SWEEP, -servo_current(SERVO_SWEEP, 130e-12, 90e-12))
+
+
+def test_servo_that_only_sources_raises():
+    with pytest.raises(MeasurementError, match="both source and sink"):
+        servo_transfer(SERVO_SWEEP, servo_current(SERVO_SWEEP, 130e-12, 90e-12, 100e-12))
+
+
+def test_servo_sweep_without_zero_raises():
+    current = servo_current(SERVO_SWEEP, 130e-12, 90e-12)
+    with pytest.raises(MeasurementError, match="does not span 0"):
+        servo_transfer(SERVO_SWEEP + 0.31, current)
+    with pytest.raises(MeasurementError, match="exactly 0 V"):
+        servo_transfer(SERVO_SWEEP + 0.5e-4, current)
+
+
+def test_garbled_servo_sweep_raises():
+    current = servo_current(SERVO_SWEEP, 130e-12, 90e-12)
+    with pytest.raises(MeasurementError, match="rising"):
+        servo_transfer(SERVO_SWEEP[::-1], current[::-1])
+    broken = current.copy()
+    broken[2500] = np.nan
+    with pytest.raises(MeasurementError, match="not finite"):
+        servo_transfer(SERVO_SWEEP, broken)
+    with pytest.raises(MeasurementError, match="one length"):
+        servo_transfer(SERVO_SWEEP, current[:-1])
+
+
+# output swing
+
+VCM, STAGE_GAIN = 1.65, 20.0
+
+
+def tanh_stage(v_in, span_low, span_high):
+    """vcm + A tanh(g v_in / A), with A = span_low below 0 V and span_high above it.
+
+    The slope is g / cosh^2, so it is 1 - tolerance times g where
+    tanh^2 = tolerance, that is at vcm -+ A sqrt(tolerance).
+    """
+    span = np.where(v_in < 0, span_low, span_high)
+    return VCM + span * np.tanh(STAGE_GAIN * v_in / span)
+
+
+SWING_SWEEP = np.arange(-2000, 2001) * 1e-5
+
+
+@pytest.mark.parametrize("span_low, span_high", [(1.5, 1.2), (1.2, 1.5)])
+@pytest.mark.parametrize("tolerance", [0.01, 0.04])
+def test_swing_of_tanh_stage(span_low, span_high, tolerance):
+    low, high = output_swing(SWING_SWEEP, tanh_stage(SWING_SWEEP, span_low, span_high), tolerance)
+
+    # one input step moves out by 0.2 mV
+    edge = math.sqrt(tolerance)
+    assert low == pytest.approx(VCM - span_low * edge, abs=3e-4)
+    assert high == pytest.approx(VCM + span_high * edge, abs=3e-4)
+
+
+def test_swing_with_zero_between_points():
+    sweep = SWING_SWEEP[:-1] + 0.5e-5
+    low, high = output_swing(sweep, tanh_stage(sweep, 1.5, 1.2))
+    assert low == pytest.approx(VCM - 0.15, abs=3e-4)
+    assert high == pytest.approx(VCM + 0.12, abs=3e-4)
+
+
+def test_swing_stops_at_the_first_dip():
+    """Slope 20 with a 1 mV stretch at 18 from 5 mV and a fall to 10 past -10 mV and 10 mV.
+
+    Each point's slope is the mean of the stretches beside it, so the dip reads
+    19 at 5 and 6 mV and the outer edges read 15 at -10 and 10 mV.
+    """
+    sweep = np.arange(-20, 21) * 1e-3
+    segments = np.where(np.abs(sweep[:-1] + 0.5e-3) > 10e-3, 10.0, 20.0)
+    segments[(sweep[:-1] >= 5e-3) & (sweep[:-1] < 6e-3)] = 18.0
+    rise = np.concatenate(([0], np.cumsum(segments * 1e-3)))
+    out = VCM + rise - rise[20]
+    low, high = output_swing(sweep, out)
+    assert low == pytest.approx(VCM - 0.180, abs=1e-12)
+    assert high == pytest.approx(VCM + 0.080, abs=1e-12)
+    assert output_swing(sweep, out, tolerance=0.06) == pytest.approx((VCM - 0.180, VCM + 0.178), abs=1e-12)
+
+
+@pytest.mark.parametrize("span_low, span_high, side", [(20.0, 1.2, "low"), (1.2, 20.0, "high")])
+def test_swing_beyond_the_sweep_raises(span_low, span_high, side):
+    with pytest.raises(MeasurementError, match=f"{side} end"):
+        output_swing(SWING_SWEEP, tanh_stage(SWING_SWEEP, span_low, span_high))
+
+
+def test_flat_output_raises():
+    with pytest.raises(MeasurementError, match="does not move"):
+        output_swing(SWING_SWEEP, np.full_like(SWING_SWEEP, VCM))
+
+
+def test_garbled_swing_sweep_raises():
+    out = tanh_stage(SWING_SWEEP, 1.5, 1.2)
+    with pytest.raises(MeasurementError, match="rising"):
+        output_swing(SWING_SWEEP[::-1], out[::-1])
+    with pytest.raises(MeasurementError, match="does not span 0"):
+        output_swing(SWING_SWEEP + 0.05, out)
+    broken = out.copy()
+    broken[-1] = np.inf
+    with pytest.raises(MeasurementError, match="not finite"):
+        output_swing(SWING_SWEEP, broken)
+    with pytest.raises(MeasurementError, match="between 0 and 1"):
+        output_swing(SWING_SWEEP, out, tolerance=1.5)
