@@ -50,58 +50,22 @@ set num_threads=1
 * vi has its positive side and ii its node on the load side, the orientation that this form
 * of the formula assumes
 ac dec 40 10 1g
+write dda_open_loop.raw v(fout) i(vifol) v(dout) i(vidiv)
+set appendwrite
 set vrun = $curplot
 alter vifol acmag = 0
 alter vidiv acmag = 0
 alter iifol acmag = 1
 alter iidiv acmag = 1
 ac dec 40 10 1g
+write dda_open_loop.raw v(fout) i(vifol) v(dout) i(vidiv)
 set irun = $curplot
 let t_fol = -1/(1 - 1/(2*({$vrun}.i(vifol)*{$irun}.v(fout) - {$vrun}.v(fout)*{$irun}.i(vifol)) + {$vrun}.v(fout) + {$irun}.i(vifol)))
 let t_div = -1/(1 - 1/(2*({$vrun}.i(vidiv)*{$irun}.v(dout) - {$vrun}.v(dout)*{$irun}.i(vidiv)) + {$vrun}.v(dout) + {$irun}.i(vidiv)))
 let f = real(frequency)
 let n = length(f)
 
-* open loop, from the follower
-let a0_db = db(t_fol[0])
-echo "a0_db = $&a0_db"
-
-* least margin over every downward 0 dB crossing
-foreach loop fol div
-  let tdb = db(t_$loop)
-  let tph = 180/pi*cph(t_$loop)
-  let pm = 1000
-  let fc = 0
-  let k = 1
-  while k < n
-    if (tdb[$&k - 1] >= 0) and (tdb[$&k] < 0)
-      let x = tdb[$&k - 1]/(tdb[$&k - 1] - tdb[$&k])
-      let phase = tph[$&k - 1] + x*(tph[$&k] - tph[$&k - 1])
-      if 180 + phase < pm
-        let pm = 180 + phase
-        let fc = f[$&k - 1]*(f[$&k]/f[$&k - 1])^x
-      end
-    end
-    let k = k + 1
-  end
-  if fc = 0
-    let pm = -180
-  end
-  let pm_{$loop}_deg = pm
-  let fc_{$loop} = fc
-end
-let pm_follower_deg = pm_fol_deg
-let pm_divider_deg = pm_div_deg
-let gbw_mhz = fc_fol/1e6
-let crossing_divider_mhz = fc_div/1e6
-echo "gbw_mhz = $&gbw_mhz"
-echo "pm_follower_deg = $&pm_follower_deg"
-echo "pm_divider_deg = $&pm_divider_deg"
-echo "crossing_divider_mhz = $&crossing_divider_mhz"
-
-* open-loop phase at gbw, and the effective second pole where the phase reaches -135 deg
-let ol_phase_gbw_deg = pm_follower_deg - 180
-echo "ol_phase_gbw_deg = $&ol_phase_gbw_deg"
+* effective second pole, where the open-loop phase reaches -135 deg
 let tph = 180/pi*cph(t_fol)
 let p2_mhz = 0
 let k = n - 1

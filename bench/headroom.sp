@@ -203,40 +203,10 @@ echo "tail_margin_mv = $&tail_margin_mv"
 alter vp dc = 0
 alter vn dc = 0
 alter vnn dc = 0
-dc vp -2m 80m 1m
-let slope = deriv(v(out))
-let level = v(out)
-set rising = $curplot
-dc vp 2m -80m -1m
-let slope = deriv(v(out))
-let level = v(out)
-set falling = $curplot
-let supply = v(vdd)[0]
-
-* swing is the range where the closed-loop slope stays within 1% of its value at vcm
-let mid = {$rising}.slope[2]
-let swing_low_v = supply
-let swing_high_v = 0
-foreach half $rising $falling
-  let slope_half = {$half}.slope
-  let level_half = {$half}.level
-  let n = length(level_half)
-  let k = 1
-  while k < n - 1
-    if slope_half[$&k] >= 0.99*mid
-      if level_half[$&k] < swing_low_v
-        let swing_low_v = level_half[$&k]
-      end
-      if level_half[$&k] > swing_high_v
-        let swing_high_v = level_half[$&k]
-      end
-    end
-    let k = k + 1
-  end
-end
-let swing_high_below_vdd_v = supply - swing_high_v
-echo "swing_low_v = $&swing_low_v"
-echo "swing_high_v = $&swing_high_v"
-echo "swing_high_below_vdd_v = $&swing_high_below_vdd_v"
+dc vp -2m 100m 1m
+write headroom.raw v(out)
+set appendwrite
+dc vp 2m -100m -1m
+write headroom.raw v(out)
 .endc
 .end

@@ -49,39 +49,15 @@ let low_end = 0.2-v(vcmq)
 set high_end = $&high_end
 set low_end = $&low_end
 dc vdiff 0 $high_end 1m
-let i_high = i(vhold)
-let gm_high = -deriv(i_high)
+write servo_dc.raw i(vhold)
+set appendwrite
 dc vdiff 0 $low_end -1m
-let i_low = i(vhold)
-let gm_low = -deriv(i_low)
+write servo_dc.raw i(vhold)
 
-* gm through zero from the first step either side, current into nn positive
-let gm_zero = (dc2.i_low[1]-dc1.i_high[1])/2m
-let i_zero = dc1.i_high[0]
-
-* linear range, the nearer side where gm falls to half, in 1 mV steps
-let high_side = mean(dc1.gm_high gt gm_zero/2)*length(dc1.gm_high)
-let low_side = mean(dc2.gm_low gt gm_zero/2)*length(dc2.gm_low)
-
-let gm_s_ns = gm_zero*1e9
-let i_nn_max_pa = vecmax(dc2.i_low)*1e12
-let i_nn_min_pa = vecmin(dc1.i_high)*1e12
-let i_zero_pa = i_zero*1e12
-let linear_range_mv = min(low_side, high_side)
+* leakage and supply at balance
 let i_leak_source_pa = dc1.i(vleaksource)[0]*1e12
 let i_leak_sink_pa = dc1.i(vleaksink)[0]*1e12
 let i_supply_ua = dc1.i(vsupply)[0]*1e6
-* nominal c_s is six 70.7 um cmim units and their bottom plates to the shield, 46.5 pF
-let f_low_est_hz = gm_zero/(2*pi*46.5e-12/21)
-* out comes to rest where the servo's current is zero
-let rest_offset_mv = i_zero/gm_zero*1e3
-echo "gm_s_ns = $&gm_s_ns"
-echo "i_nn_max_pa = $&i_nn_max_pa"
-echo "i_nn_min_pa = $&i_nn_min_pa"
-echo "i_zero_pa = $&i_zero_pa"
-echo "linear_range_mv = $&linear_range_mv"
-echo "f_low_est_hz = $&f_low_est_hz"
-echo "rest_offset_mv = $&rest_offset_mv"
 echo "i_leak_source_pa = $&i_leak_source_pa"
 echo "i_leak_sink_pa = $&i_leak_sink_pa"
 echo "i_supply_ua = $&i_supply_ua"

@@ -77,7 +77,10 @@ four dynamic gmin notes in the headroom bench at ss_3v6_0c_wcs.
    tt_3v6_0c, 127, 0.21, 0.23, 3.50, 72.7, 3.18, 1.43, 1.025, 21, 25
 
 The swing figures at 3.6 V are the limits of the sweep (vcm +-80 mV at the input,
-about +-1.6 V at out), not of the output stage.
+about +-1.6 V at out), not of the output stage. The headroom bench now sweeps the
+input +-100 mV (doc/failures.rst, output swing read at the end of its sweep),
+and at the 3.6 V crossings it gives 0.09 to 0.11 V above vss and 0.11 to 0.13 V
+below vdd.
 
 The first run on the drawn DDA, at commit 98706ee the same day, failed. The
 startup bench stopped at tt with a timestep too small on iref at 7.4 us, so the

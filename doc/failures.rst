@@ -177,3 +177,12 @@ Startup stopped at low supply
    diode could not yet carry the current. iref is now sunk through an NMOS
    mirror, as the chip's shared bias will, with its own nodeset and a
    discharged start.
+
+Output swing read at the end of its sweep
+   The headroom bench swept the input 80 mV either side of vcm, which moves out
+   by about 1.6 V. At 3.6 V the slope never fell by 1% inside that range, and
+   the bench reported the sweep's own ends as the swing (0.207 V above vss and
+   0.233 V below vdd at fast). The swing is now found by the post script, which
+   fails when the slope has not fallen by the end of the sweep, and the sweep
+   reaches 100 mV either side. At fast the swing is 0.107 V above vss and
+   0.133 V below vdd, and the tt and slow figures are unchanged.

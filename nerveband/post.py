@@ -1,4 +1,5 @@
-"""Figures of the channel benches, read from the raw file that each deck writes.
+"""Figures of the channel benches and of the searches in three block benches, read from the raw
+file that each deck writes.
 
 Run from the project's root as `build/venv/bin/python -m nerveband.post BENCH` after the deck,
 with SIGNOFF_DIR and SIGNOFF_VDD set as signoff sets them.
@@ -9,8 +10,9 @@ import sys
 
 import numpy as np
 
-from .measure import (MeasurementError, corners, gain_db_at, integrated_noise, phase_margin,
-                      recovery_time, settling_time, tian_loop_gain, worst)
+from .measure import (MeasurementError, corners, gain_db_at, integrated_noise, loop_crossings,
+                      output_swing, phase_margin, recovery_time, servo_transfer, settling_time,
+                      tian_loop_gain, worst)
 from .rawfile import RawFileError, select_plots
 from .spicelog import SimulationError, open_run
 
@@ -20,6 +22,9 @@ STEP_AT_S = 5e-3
 BAND_HZ = (100.0, 5e3)
 OUT_AT_VCM_V = 0.030
 SETTLED_V = 0.010
+# six 70.7 um cmim units and their bottom plates to the shield
+C_SERVO_F = 46.5e-12
+MIDBAND_GAIN = 21
 
 
 class BenchError(RuntimeError):
@@ -121,14 +126,25 @@ def noise():
     figure("gain_db", gain_db_at(sweep["frequency"].real, differential_gain(sweep), TONE_HZ))
 
 
-def loop_margin(plots, loop):
-    runs = [plot for plot in select_plots(plots, "AC Analysis") if f"v(x_{loop})" in plot]
+def loop_gain(plots, node, probe):
+    """(frequency, T) of the loop broken at node by the series source probe, from its two Tian runs."""
+    runs = [plot for plot in select_plots(plots, "AC Analysis") if f"v({node})" in plot]
     if len(runs) != 2:
-        raise BenchError(f"expected two Tian runs of the {loop} loop, found {len(runs)}")
+        raise BenchError(f"expected two Tian runs at {node}, found {len(runs)}")
     voltage_run, current_run = runs
-    loop_gain = tian_loop_gain(voltage_run[f"v(x_{loop})"], voltage_run[f"i(vinj_{loop})"],
-                               current_run[f"v(x_{loop})"], current_run[f"i(vinj_{loop})"])
-    return phase_margin(voltage_run["frequency"].real, loop_gain)
+    gain = tian_loop_gain(voltage_run[f"v({node})"], voltage_run[f"i({probe})"],
+                          current_run[f"v({node})"], current_run[f"i({probe})"])
+    return voltage_run["frequency"].real, gain
+
+
+def loop_margin(plots, loop):
+    return phase_margin(*loop_gain(plots, f"x_{loop}", f"vinj_{loop}"))
+
+
+def least_margin_crossing(freq, gain):
+    """(frequency, margin in deg) of the 0 dB crossing that sets the phase margin."""
+    margin = phase_margin(freq, gain)
+    return next(found for found in loop_crossings(freq, gain) if found[1] == margin)
 
 
 def stability():
@@ -138,6 +154,55 @@ def stability():
         margins[loop] = loop_margin(plots, loop)
         figure(f"pm_{loop}_deg", margins[loop])
     figure("pm_deg", worst(list(margins.values()), larger_is_worse=False))
+
+
+def dda_open_loop():
+    plots = open_run("dda_open_loop.raw")
+    freq, follower_gain = loop_gain(plots, "fout", "vifol")
+    figure("a0_db", 20 * math.log10(abs(follower_gain[0])))
+    crossing, margin = least_margin_crossing(freq, follower_gain)
+    figure("gbw_mhz", crossing / 1e6)
+    figure("pm_follower_deg", margin)
+    figure("ol_phase_gbw_deg", margin - 180)
+    crossing, margin = least_margin_crossing(*loop_gain(plots, "dout", "vidiv"))
+    figure("pm_divider_deg", margin)
+    figure("crossing_divider_mhz", crossing / 1e6)
+
+
+def joined_sweep(rising, falling, name):
+    """One rising sweep from two halves swept outward from 0 V.
+
+    The falling half is taken only below the rising half's first point.
+    """
+    rising_in, falling_in = rising.scale.real, falling.scale.real
+    # ngspice accumulates its sweep steps, so points that should coincide differ in the last bits
+    below = falling_in < rising_in[0] - (rising_in[1] - rising_in[0]) / 2
+    sweep = np.concatenate((falling_in[below][::-1], rising_in))
+    values = np.concatenate((falling[name].real[below][::-1], rising[name].real))
+    return sweep, values
+
+
+def headroom():
+    plots = open_run("headroom.raw")
+    rising, falling = plots_of(plots, "DC transfer characteristic", 2)
+    low, high = output_swing(*joined_sweep(rising, falling, "v(out)"))
+    figure("swing_low_v", low)
+    figure("swing_high_v", high)
+    figure("swing_high_below_vdd_v", supply() - high)
+
+
+def servo_dc():
+    plots = open_run("servo_dc.raw")
+    high_half, low_half = plots_of(plots, "DC transfer characteristic", 2)
+    transfer = servo_transfer(*joined_sweep(high_half, low_half, "i(vhold)"))
+    figure("gm_s_ns", transfer.gm * 1e9)
+    figure("i_nn_max_pa", transfer.i_source * 1e12)
+    figure("i_nn_min_pa", -transfer.i_sink * 1e12)
+    figure("i_zero_pa", transfer.i_zero * 1e12)
+    figure("linear_range_mv", transfer.linear_range * 1e3)
+    figure("f_low_est_hz", transfer.gm / (2 * math.pi * C_SERVO_F / MIDBAND_GAIN))
+    # out rests where the servo's current is zero
+    figure("rest_offset_mv", transfer.i_zero / transfer.gm * 1e3)
 
 
 def follower():
@@ -231,7 +296,8 @@ def startup():
 
 
 BENCHES = {function.__name__: function for function in
-           (ac, noise, stability, follower, offset, power, cmrr, psrr, step, startup)}
+           (ac, noise, stability, follower, offset, power, cmrr, psrr, step, startup,
+            dda_open_loop, headroom, servo_dc)}
 
 
 def main(argv):

@@ -159,3 +159,126 @@ def test_follower_fails_with_one_tian_run(follower_run):
     assert result.returncode == 1
     assert result.stdout == ""
     assert "two Tian runs" in result.stderr
+
+
+def write_run(folder, raw_name, text):
+    (folder / raw_name).write_text(text)
+    (folder / "run.log").write_text((CASES / "band_pass.log").read_text())
+    return folder
+
+
+SERVO_GM, SERVO_SOURCE, SERVO_SINK, SERVO_ZERO = 1.3e-9, 128e-12, 126e-12, -0.5e-12
+
+
+def servo_current(v):
+    limit = SERVO_SOURCE if v < 0 else SERVO_SINK
+    return SERVO_ZERO - limit * math.tanh(SERVO_GM * v / limit)
+
+
+def servo_half(steps):
+    """A half swept out from 0 V in 1 mV steps, as ngspice gives it."""
+    rows = [(step * 1e-3, servo_current(step * 1e-3)) for step in steps]
+    return ascii_plot("DC transfer characteristic", ["v(v-sweep)", "i(vhold)"], rows, False)
+
+
+@pytest.fixture
+def servo_run(tmp_path):
+    text = servo_half(range(0, 1401)) + servo_half(range(0, -1451, -1))
+    return write_run(tmp_path, "servo_dc.raw", text)
+
+
+def test_servo_figures_of_a_tanh_transfer(servo_run):
+    result = post(servo_run, "servo_dc")
+    assert result.returncode == 0, result.stderr
+    printed = figures(result.stdout)
+    assert printed["gm_s_ns"] == pytest.approx(1.3, rel=1e-4)
+    assert printed["i_zero_pa"] == pytest.approx(-0.5, rel=1e-5)
+    assert printed["i_nn_max_pa"] == pytest.approx(servo_current(-1.45) * 1e12, rel=1e-5)
+    assert printed["i_nn_min_pa"] == pytest.approx(servo_current(1.4) * 1e12, rel=1e-5)
+
+    # the sink side is nearer, and its half-gm point lies between two 1 mV steps
+    nearer_mv = math.atanh(1 / math.sqrt(2)) * SERVO_SINK / SERVO_GM * 1e3
+    assert printed["linear_range_mv"] == math.ceil(nearer_mv)
+    assert printed["f_low_est_hz"] == pytest.approx(1.3e-9 * 21 / (2 * math.pi * 46.5e-12), rel=1e-4)
+    assert printed["rest_offset_mv"] == pytest.approx(-0.5e-12 / 1.3e-9 * 1e3, rel=1e-4)
+
+
+def test_servo_fails_with_one_half(servo_run):
+    write_run(servo_run, "servo_dc.raw", servo_half(range(0, 1401)))
+    result = post(servo_run, "servo_dc")
+    assert result.returncode == 1
+    assert result.stdout == ""
+    assert "expected 2" in result.stderr
+
+
+def stage_out(v):
+    """Closed-loop stage of gain 20 into tanh limits 1.5 V below vcm and 1 V above it."""
+    span = 1.5 if v < 0 else 1.0
+    return VDD / 2 + span * math.tanh(20 * v / span)
+
+
+def swing_half(start_mv, stop_mv):
+    """A half swept by accumulated 1 mV steps, as ngspice gives it."""
+    step = 1e-3 if stop_mv > start_mv else -1e-3
+    rows = []
+    value = start_mv * 1e-3
+    for _ in range(abs(stop_mv - start_mv) + 1):
+        rows.append((value, stage_out(value)))
+        value += step
+    return ascii_plot("DC transfer characteristic", ["v(v-sweep)", "v(out)"], rows, False)
+
+
+@pytest.fixture
+def headroom_run(tmp_path):
+    return write_run(tmp_path, "headroom.raw", swing_half(-2, 100) + swing_half(2, -100))
+
+
+def test_headroom_swing_of_a_tanh_stage(headroom_run):
+    result = post(headroom_run, "headroom")
+    assert result.returncode == 0, result.stderr
+    printed = figures(result.stdout)
+
+    # the slope is 1% low where tanh reaches 0.1, and the last point inside is up to 1 mV,
+    # or 20 mV of out, short of that
+    assert VDD / 2 - 0.15 <= printed["swing_low_v"] <= VDD / 2 - 0.13
+    assert VDD / 2 + 0.08 <= printed["swing_high_v"] <= VDD / 2 + 0.10
+    assert printed["swing_high_below_vdd_v"] == pytest.approx(VDD - printed["swing_high_v"], abs=1e-4)
+
+
+def test_headroom_fails_when_the_sweep_ends_inside_the_swing(headroom_run):
+    write_run(headroom_run, "headroom.raw", swing_half(-2, 100) + swing_half(2, -5))
+    result = post(headroom_run, "headroom")
+    assert result.returncode == 1
+    assert result.stdout == ""
+    assert "low end of the sweep" in result.stderr
+
+
+@pytest.fixture
+def open_loop_run(tmp_path):
+    """Tian runs of a follower and a divider loop, each a known two-pole loop gain."""
+    freq = np.logspace(1, 9, 321)
+    follower = two_pole_loop(freq, gain=80000, pole1=40, pole2=5e6)
+    divider = two_pole_loop(freq, gain=8000, pole1=40, pole2=5e6)
+    voltage_run = [(f, a / (1 + a), 0j, b / (1 + b), 0j) for f, a, b in zip(freq, follower, divider)]
+    current_run = [(f, 0j, 0j, 0j, 0j) for f in freq]
+    names = ["frequency", "v(fout)", "i(vifol)", "v(dout)", "i(vidiv)"]
+    text = ascii_plot("AC Analysis", names, voltage_run, True)
+    text += ascii_plot("AC Analysis", names, current_run, True)
+    return write_run(tmp_path, "dda_open_loop.raw", text)
+
+
+def test_open_loop_figures_of_two_pole_loops(open_loop_run):
+    result = post(open_loop_run, "dda_open_loop")
+    assert result.returncode == 0, result.stderr
+    printed = figures(result.stdout)
+    assert printed["a0_db"] == pytest.approx(20 * math.log10(abs(two_pole_loop(10, 80000, 40, 5e6))), abs=1e-3)
+    for gain, margin_name, crossing_name in ((80000, "pm_follower_deg", "gbw_mhz"),
+                                             (8000, "pm_divider_deg", "crossing_divider_mhz")):
+        def loop(f):
+            return two_pole_loop(f, gain, 40, 5e6)
+        crossing = brentq(lambda f: abs(loop(f)) - 1, 1e3, 1e9)
+        assert printed[crossing_name] == pytest.approx(crossing / 1e6, rel=2e-3)
+        assert printed[margin_name] == pytest.approx(180 + math.degrees(np.angle(loop(crossing))), abs=0.1)
+    assert printed["pm_follower_deg"] == pytest.approx(60.8, abs=0.1)
+    assert printed["pm_divider_deg"] == pytest.approx(86.4, abs=0.1)
+    assert printed["ol_phase_gbw_deg"] == pytest.approx(printed["pm_follower_deg"] - 180, abs=1e-3)

@@ -196,7 +196,7 @@ at 1 kHz on it is 85.5 dB at tt, worst over ten mismatch samples.
 |---|---|
 | netlist/ | The block subcircuits (bias, dda_first_stage, dda_second_stage, dda, feedback, servo) and channel.spice, which only wires them. feedback.spice is typed out by make_feedback.py, and a test holds the two equal. |
 | bench/ | The ngspice decks, the electrode model and the supply fixture. |
-| nerveband/ | The raw-file reader, the measurements and the post scripts of the channel benches. |
+| nerveband/ | The raw-file reader, the measurements and the post scripts of the channel benches and of the open-loop DDA, headroom and servo sweep benches. |
 | layout/ | dda.py, which draws the DDA, plot.py, which draws its picture, and lu_b.py, which measures LU.b. |
 | signoff/ | channel.toml, dda.toml (the drawn DDA), their locked limits files and the pending list. |
 | crossings/ | crossings.toml, which adds the nine crossings to the channel's configuration, and table.py, which prints the tables of doc/crossings.rst. |
