@@ -186,3 +186,15 @@ Output swing read at the end of its sweep
    fails when the slope has not fallen by the end of the sweep, and the sweep
    reaches 100 mV either side. At fast the swing is 0.107 V above vss and
    0.133 V below vdd, and the tt and slow figures are unchanged.
+
+Model gain 0.22 dB below the channel's
+   The first fit took the servo as gm_s into C_s and nothing more. Its gain at
+   1 kHz was 25.94 dB against the extracted channel's 26.16 dB at tt, with the
+   same shortfall from 100 Hz to 10 kHz. The channel's nn carried an in-phase
+   part of 1.4% of out that the model lacked. Two effects make it: gm_s lags by
+   7 degrees at 1 kHz (its mirrors give a pole near 8 kHz), and the drawn DDA
+   feeds 33 fF from out into its nn pin, which stands against the 47 pF of C_s.
+   The model bench now fits gm_s's pole from the servo's transconductance
+   against frequency, and measures the feed and the nn pin's own 0.74 pF on the
+   DDA block. The model's gain at 1 kHz is 26.15 dB against 26.16 dB, and its
+   upper corner lies 0.9% from the channel's.
