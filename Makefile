@@ -7,7 +7,7 @@ RUNS := $(filter-out $(LOCKED),$(CONFIGS))
 CHANNEL_BENCHES := ac noise stability offset power cmrr psrr step startup
 BLOCK_BENCHES := bias first_stage dda_open_loop headroom servo_dc servo_sign
 
-.PHONY: setup tt blocks crossings test pytest layout layout-png lu-b signoff pending
+.PHONY: setup tt blocks crossings thd noise-record test pytest layout layout-png lu-b signoff pending
 
 # a venv of its own, because an externally managed python refuses pip
 setup: $(VENV)/.installed
@@ -50,6 +50,19 @@ crossings: setup layout
 	$(PYTHON) crossings/table.py build/crossings/signoff/spec/values.csv build/crossings/blocks.log \
 	  > build/crossings/table.rst || status=1; \
 	exit $$status
+
+# the model's long records, which ci does not run
+RECORD_CORNERS := tt,slow,fast
+
+thd: setup layout
+	signoff sim signoff/channel.toml model --corner $(RECORD_CORNERS) --samples 0 -j 2 \
+	  --out build/records/thd
+	$(PYTHON) -m nerveband.records thd build/records/thd --corner $(RECORD_CORNERS)
+
+noise-record: setup layout
+	signoff sim signoff/channel.toml model noise --corner $(RECORD_CORNERS) --samples 0 -j 2 \
+	  --out build/records/noise
+	$(PYTHON) -m nerveband.records noise build/records/noise --corner $(RECORD_CORNERS)
 
 pytest: setup
 	$(PYTHON) -m pytest -q tests
