@@ -144,6 +144,8 @@ make test    # the measurement tests, signoff run on each configuration, the pen
 stage, open-loop DDA, headroom, servo sweep and sign) at the three corners,
 `make lu-b` measures LU.b on the drawn DDA, and `make crossings` runs every row
 and block bench at the nine crossings (about 10 minutes on 8 cores).
+`make thd` and `make noise-record` run the model's long records at tt, slow and fast
+(under a minute each), and doc/model_records.rst records their results.
 `make layout` draws the DDA into build/gds/dda.gds, which `signoff run
 signoff/dda.toml` checks and extracts, and `make layout-png` redraws
 doc/dda_layout.png from it.
@@ -196,9 +198,9 @@ at 1 kHz on it is 85.5 dB at tt, worst over ten mismatch samples.
 |---|---|
 | netlist/ | The block subcircuits (bias, dda_first_stage, dda_second_stage, dda, feedback, servo) and channel.spice, which only wires them. feedback.spice is typed out by make_feedback.py, and a test holds the two equal. |
 | bench/ | The ngspice decks, the electrode model and the supply fixture. |
-| nerveband/ | The raw-file reader, the measurements and the post scripts of the channel benches and of the open-loop DDA, headroom and servo sweep benches. |
+| nerveband/ | The raw-file reader, the measurements, the post scripts of the channel benches and of the open-loop DDA, headroom and servo sweep benches, the model and its records. |
 | layout/ | dda.py, which draws the DDA, plot.py, which draws its picture, and lu_b.py, which measures LU.b. |
 | signoff/ | channel.toml, dda.toml (the drawn DDA), their locked limits files and the pending list. |
 | crossings/ | crossings.toml, which adds the nine crossings to the channel's configuration, and table.py, which prints the tables of doc/crossings.rst. |
 | tests/ | pytest for the measurements, inputs in tests/cases and planted faults in tests/faults. |
-| doc/ | The design review tables, the design failures, the crossings and the layout picture. |
+| doc/ | The design review tables, the design failures, the crossings, the model's records and the layout picture. |
