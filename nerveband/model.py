@@ -204,9 +204,9 @@ def servo_current(p, v_out):
 def transient(p, t, v_in, linear=False):
     """(out, nn) about vcm for an electrode voltage v_in on the uniform time grid t, from rest.
 
-    The dda is taken as static, because its closed-loop bandwidth lies three decades above the
-    band. Each step is implicit in the divider's state and explicit in the servo's, whose time
-    constant is ms. The conductance at nn is left out, since it is under a thousandth of gm_s.
+    The dda is taken at its dc gain, which leaves out its loop gain's fall over the band: at tt
+    the time-domain gain reads 0.01 dB above closed_loop() at 1 kHz and 0.13 dB above it at 5 kHz. The divider's state steps exactly for its input held at the step's mean, and the servo's,
+    whose time constant is ms, steps explicitly. The conductance at nn is left out, since it is under a thousandth of gm_s.
     With linear set, the pair transfer, the swing and the servo are linear.
     """
     t = np.asarray(t, dtype=float)
@@ -233,20 +233,26 @@ def transient(p, t, v_in, linear=False):
 
     outs = np.empty_like(t)
     nns = np.empty_like(t)
-    a = dt / tau_1
-    b = dt / tau_2
+    # c2 du/dt = tap/r1 - u/r2 with tap = out - u, solved exactly over each step for x held at
+    # its mean over the step
+    decay = (1 - follow) / tau_1 + 1 / tau_2
+    hold = math.exp(-decay * dt)
+    gain = follow / tau_1 / decay * (1 - hold)
+    decay_clipped = 1 / tau_1 + 1 / tau_2
+    hold_clipped = math.exp(-decay_clipped * dt)
+    gain_clipped = 1 / tau_1 / decay_clipped * (1 - hold_clipped)
     lag = 1 - math.exp(-2 * math.pi * p.f_gm * dt)
     feed = p.c_nn_out / (p.c_s + p.c_nn)
     current = 0.0
+    x = drive[0] + nn
     for index in range(len(t)):
-        previous = out
+        previous, previous_x = out, x
         x = drive[index] + nn
-        # tap = out - u, c2 du/dt = tap/r1 - u/r2, out = follow (x + u)
-        across_new = (across + a * follow * x) / (1 + a * (1 - follow) + b)
+        across_new = across * hold + gain * (x + previous_x) / 2
         out = follow * (x + across_new)
         if not low <= out <= high:
             out = min(max(out, low), high)
-            across_new = (across + a * out) / (1 + a + b)
+            across_new = across * hold_clipped + gain_clipped * (out + previous) / 2
         across = across_new
         outs[index] = out
         nns[index] = nn

@@ -194,14 +194,45 @@ def worst_of(labels, values, key=lambda value: value):
 
 
 def spike_windows(t, centres=SPIKE_CENTRES_S, window=SPIKE_WINDOW_S):
+    """One mask for all spike windows together."""
+    return np.any(spike_masks(t, centres, window), axis=0)
+
+
+def spike_masks(t, centres=SPIKE_CENTRES_S, window=SPIKE_WINDOW_S):
+    """One mask for each spike's window."""
     t = np.asarray(t, dtype=float)
-    inside = np.zeros(t.shape, dtype=bool)
+    masks = []
     for centre in centres:
         start, end = centre + window[0], centre + window[1]
         if start < t[0] or end > t[-1]:
             raise MeasurementError(f"spike window {start:g} to {end:g} s is outside the record")
-        inside |= (t >= start) & (t < end)
-    return inside
+        masks.append((t >= start) & (t < end))
+    return np.array(masks)
+
+
+def gain_matched(nonlinear, linear, masks):
+    """(linear scaled to nonlinear by least squares in each window, the scales).
+
+    The scale takes up the gain that the offset sets at each spike, so what is left of
+    nonlinear - scaled is the spike's change of shape.
+    """
+    nonlinear = np.asarray(nonlinear, dtype=float)
+    linear = np.asarray(linear, dtype=float)
+    masks = np.asarray(masks, dtype=bool)
+    if nonlinear.shape != linear.shape or masks.ndim != 2 or masks.shape[1] != len(linear):
+        raise MeasurementError("responses and window masks differ in length")
+    if masks.shape[0] == 0 or np.any(masks.sum(axis=0) > 1):
+        raise MeasurementError("windows must exist and must not overlap")
+    scaled = linear.copy()
+    scales = []
+    for mask in masks:
+        power = np.sum(linear[mask] ** 2)
+        if power == 0:
+            raise MeasurementError("the linear response is zero in a window")
+        scale = float(np.sum(nonlinear[mask] * linear[mask]) / power)
+        scaled[mask] = scale * linear[mask]
+        scales.append(scale)
+    return scaled, np.array(scales)
 
 
 def distortion_db(nonlinear, linear, inside):
@@ -276,7 +307,8 @@ def thd_record(p):
                                       [window[3] for window in windows])
 
     # the drift's own response is taken off each spike run, linear and not
-    inside = spike_windows(t)
+    masks = spike_masks(t)
+    inside = np.any(masks, axis=0)
     rest = {linear: model.transient(p, t, offset, linear=linear)[0] for linear in (False, True)}
     spike_figures = []
     for amplitude in SPIKE_V:
@@ -285,7 +317,10 @@ def thd_record(p):
             out, _ = model.transient(p, t, offset + spikes(t, amplitude), linear=linear)
             responses[linear] = out - rest[linear]
         peak = float(np.abs(responses[True][inside]).max())
-        spike_figures.append((amplitude, peak, distortion_db(responses[False], responses[True], inside)))
+        scaled, scales = gain_matched(responses[False], responses[True], masks)
+        gain_change = float(np.max(np.abs(20 * np.log10(scales))))
+        spike_figures.append((amplitude, peak, distortion_db(responses[False], responses[True], inside),
+                              gain_change, distortion_db(responses[False], scaled, inside)))
     return {"windows": windows, "worst_start": worst_start, "worst_thd": worst_thd,
             "spikes": spike_figures}
 
@@ -319,9 +354,11 @@ def run_thd(run, corner):
     for start, offset, gain, thd in figures["windows"]:
         print(f"  {start:9.2f} {offset * 1e3:10.1f} {gain:9.3f} {thd:9.1f}")
     print(f"  worst thd {figures['worst_thd']:.1f} dB in the window from {figures['worst_start']:.2f} s")
-    print(f"  {'spike (uV)':>10} {'out peak (mV)':>13} {'distortion (dB)':>15}")
-    for amplitude, peak, distortion in figures["spikes"]:
-        print(f"  {amplitude * 1e6:10.0f} {peak * 1e3:13.2f} {distortion:15.1f}")
+    print(f"  {'spike (uV)':>10} {'out peak (mV)':>13} {'difference (dB)':>15} "
+          f"{'gain (dB)':>9} {'shape (dB)':>10}")
+    for amplitude, peak, distortion, gain_change, shape in figures["spikes"]:
+        print(f"  {amplitude * 1e6:10.0f} {peak * 1e3:13.2f} {distortion:15.1f} {gain_change:9.4f} "
+              f"{shape:10.1f}")
     return True
 
 

@@ -234,3 +234,40 @@ def test_command_fails_on_a_garbled_model(tmp_path, capsys):
     path.write_text(json.dumps({field.name: "twenty" for field in fields(model.Parameters)}))
     assert records.main(["thd", str(tmp_path), "--corner", "tt"]) == 1
     assert "model.json" in capsys.readouterr().err
+
+
+def test_gain_matched_takes_one_scale_per_window():
+    t = records.time_grid(3.0)
+    masks = records.spike_masks(t)
+    linear = records.spikes(t, 1e-3)
+    scales = np.where(masks[0], 2.0, np.where(masks[1], 0.5, 1.0))
+    scaled, found = records.gain_matched(scales * linear, linear, masks)
+    assert found[0] == pytest.approx(2.0)
+    assert found[1] == pytest.approx(0.5)
+    assert found[2:] == pytest.approx(1.0)
+    assert np.allclose(scaled, scales * linear)
+
+    # the same windows the other way round
+    scaled, found = records.gain_matched(linear, scales * linear, masks)
+    assert found[0] == pytest.approx(0.5)
+    assert found[1] == pytest.approx(2.0)
+
+
+def test_gain_matched_leaves_the_change_of_shape():
+    t = records.time_grid(3.0)
+    masks = records.spike_masks(t)
+    linear = records.spikes(t, 1e-3)
+    # a square term is orthogonal to the odd spike, so it is all left over
+    square = 0.01 * linear ** 2 / 1e-3
+    scaled, found = records.gain_matched(1.01 * linear + square, linear, masks)
+    assert found == pytest.approx(1.01, rel=1e-6)
+    assert np.allclose(1.01 * linear + square - scaled, square, atol=1e-12)
+
+
+def test_gain_matched_fails_on_an_empty_window():
+    t = records.time_grid(3.0)
+    masks = records.spike_masks(t)
+    with pytest.raises(MeasurementError, match="zero"):
+        records.gain_matched(np.ones_like(t), np.zeros_like(t), masks)
+    with pytest.raises(MeasurementError, match="length"):
+        records.gain_matched(np.ones(10), np.ones(10), masks)
