@@ -291,6 +291,9 @@ layout was drawn.
        transistors read both from one netlist, and one C2 unit at half size
        moves f_high by only 14%, inside 3.5 to 7 kHz at every corner.
      - low
-     - The model's circuit fault will be a dropped digit in one unit, which
-       leaves the window and is caught by spec:f_high.
-     - The fault-model entry of signoff/pending until the model is built.
+     - A C2 unit typed 5.9 um wide in place of 52.9 um keeps a ninth of its
+       area and moves f_high to 7.5 kHz at fast, which spec:f_high catches.
+       The model's own circuit fault comes with the model.
+     - tests/faults/c2_dropped_digit.patch, a [[fault]] of
+       signoff/channel.toml, and the fault-model entry of signoff/pending
+       until the model is built.

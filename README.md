@@ -98,10 +98,11 @@ the extracted DDA.
   outside an n-well, less the ties grown by 20 um, must be empty) and prints the
   farthest N+ point's distance to its nearest tie, 9.15 um on the drawn DDA.
 
-Two planted faults are [[fault]] entries, each a patch in tests/faults that
-signoff applies to a copy: R1 with a dropped digit, caught by the gain row, and
-a feedback-pair well tied to the other pair's tail in layout/dda.py, caught by
-LVS.
+Three planted faults are [[fault]] entries, each a patch in tests/faults that
+signoff applies to a copy: R1 with a dropped digit, caught by the gain row, one
+C2 unit with a dropped digit in its width, caught by the upper-corner row at
+fast, and a feedback-pair well tied to the other pair's tail in layout/dda.py,
+caught by LVS.
 
 Not checked:
 
