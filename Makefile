@@ -7,7 +7,7 @@ RUNS := $(filter-out $(LOCKED),$(CONFIGS))
 CHANNEL_BENCHES := ac noise stability offset power cmrr psrr step startup
 BLOCK_BENCHES := bias first_stage dda_open_loop headroom servo_dc servo_sign
 
-.PHONY: setup tt blocks crossings test pytest layout layout-png lu-b signoff pending
+.PHONY: setup tt blocks crossings curves test pytest layout lu-b signoff pending
 
 # a venv of its own, because an externally managed python refuses pip
 setup: $(VENV)/.installed
@@ -51,6 +51,13 @@ crossings: setup layout
 	  > build/crossings/table.rst || status=1; \
 	exit $$status
 
+# datasheet pictures in doc/: ac at the three corners, noise, step and startup at tt, the drawn dda
+curves: setup layout
+	rm -rf build/curves
+	signoff sim signoff/channel.toml ac --corner tt,slow,fast --samples 0 -j 2 --out build/curves/ac
+	signoff sim signoff/channel.toml noise step startup --corner tt --samples 0 -j 2 --out build/curves/tt
+	$(PYTHON) -m nerveband.curves build/curves
+
 pytest: setup
 	$(PYTHON) -m pytest -q tests
 
@@ -74,6 +81,3 @@ KLAYOUT := KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz
 
 layout:
 	$(KLAYOUT) -r layout/dda.py
-
-layout-png: layout
-	$(KLAYOUT) -r layout/plot.py

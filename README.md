@@ -79,12 +79,12 @@ listed in `signoff/pending`.
 ## Checks
 
 `make test` runs, in order: the pytest suite (measurements, raw-file reader,
-post scripts, the feedback generator and the LU.b script), `make layout`, the
-own LU.b measurement on the drawn DDA, the block benches at tt, slow and fast,
-`signoff run` on signoff/channel.toml and signoff/dda.toml, and prints the
-pending list. signoff/dda.toml holds the drawn DDA to the kit's DRC deck with
-the recommended rules switched on, to LVS against netlist/dda.spice, and to the
-follower's phase margin on its extracted netlist at the three corners.
+post scripts, curves, the feedback generator and the LU.b script), `make
+layout`, the own LU.b measurement on the drawn DDA, the block benches at tt,
+slow and fast, `signoff run` on signoff/channel.toml and signoff/dda.toml, and
+prints the pending list. signoff/dda.toml holds the drawn DDA to the kit's DRC
+deck with the recommended rules switched on, to LVS against netlist/dda.spice,
+and to the follower's phase margin on its extracted netlist at the three corners.
 signoff/channel.toml holds every row of the specification on the channel with
 the extracted DDA.
 
@@ -129,8 +129,8 @@ The project needs these on the machine:
   off. SIGNOFF OPEN means that everything that failed is on the pending list.
 - ngspice 45 with the IHP SG13G2 kit under `$PDK_ROOT/ihp-sg13g2`.
 - KLayout 0.30 with the kit's PCell library, for the DDA's layout.
-- Python 3 with venv. `make setup` installs numpy, scipy, pytest and klayout into
-  build/venv, and every Python step runs from there.
+- Python 3 with venv. `make setup` installs numpy, scipy, pytest, klayout and
+  matplotlib into build/venv, and every Python step runs from there.
 
 ## Use
 
@@ -146,8 +146,12 @@ stage, open-loop DDA, headroom, servo sweep and sign) at the three corners,
 `make lu-b` measures LU.b on the drawn DDA, and `make crossings` runs every row
 and block bench at the nine crossings (about 10 minutes on 8 cores).
 `make layout` draws the DDA into build/gds/dda.gds, which `signoff run
-signoff/dda.toml` checks and extracts, and `make layout-png` redraws
-doc/dda_layout.png from it.
+signoff/dda.toml` checks and extracts. `make curves` runs the ac bench at tt,
+slow and fast and the noise, step and startup benches at tt into build/curves,
+and nerveband/curves.py draws from those runs and from build/gds/dda.gds the
+pictures in doc (ac_corners.png, noise_density.png, step_startup.png and
+dda_layout.png). Each picture names in its PNG text the script, the benches,
+the corners and the commit it was drawn from.
 
 ## Layout
 
@@ -197,9 +201,9 @@ at 1 kHz on it is 85.5 dB at tt, worst over ten mismatch samples.
 |---|---|
 | netlist/ | The block subcircuits (bias, dda_first_stage, dda_second_stage, dda, feedback, servo) and channel.spice, which only wires them. feedback.spice is typed out by make_feedback.py, and a test holds the two equal. |
 | bench/ | The ngspice decks, the electrode model and the supply fixture. |
-| nerveband/ | The raw-file reader, the measurements and the post scripts of the channel benches. |
-| layout/ | dda.py, which draws the DDA, plot.py, which draws its picture, and lu_b.py, which measures LU.b. |
+| nerveband/ | The raw-file reader, the measurements, the post scripts of the channel benches and curves.py, which draws the pictures in doc. |
+| layout/ | dda.py, which draws the DDA, and lu_b.py, which measures LU.b. |
 | signoff/ | channel.toml, dda.toml (the drawn DDA), their locked limits files and the pending list. |
 | crossings/ | crossings.toml, which adds the nine crossings to the channel's configuration, and table.py, which prints the tables of doc/crossings.rst. |
 | tests/ | pytest for the measurements, inputs in tests/cases and planted faults in tests/faults. |
-| doc/ | The design review tables, the design failures, the crossings and the layout picture. |
+| doc/ | The design review tables, the design failures, the crossings, the curves and the layout picture. |
