@@ -91,7 +91,7 @@ def save(figure, path, source, folders, commit):
     plt.close(figure)
 
 
-def draw_ac(rundir, path, commit):
+def draw_ac(rundir):
     corners, specs = limits()
     figure, axes = plt.subplots(figsize=SIZE_IN, layout="constrained")
     folders = []
@@ -115,7 +115,7 @@ def draw_ac(rundir, path, commit):
     axes.set_ylabel("gain (dB)")
     axes.grid(True, which="both", color="0.9")
     axes.legend(loc="lower center")
-    save(figure, path, "ac bench of signoff/channel.toml at tt, slow and fast", folders, commit)
+    return figure, "ac bench of signoff/channel.toml at tt, slow and fast", folders
 
 
 def noise_density(spectrum, totals, gain_squared, parts):
@@ -128,7 +128,7 @@ def noise_density(spectrum, totals, gain_squared, parts):
     return density
 
 
-def draw_noise(rundir, path, commit):
+def draw_noise(rundir):
     folder = run_folder(rundir, "noise", "tt")
     spectrum = plots_of(open_run("noise.raw", folder), "Noise Spectral Density Curves", 1)[0]
     freq = trace(spectrum, "frequency").real
@@ -144,7 +144,7 @@ def draw_noise(rundir, path, commit):
     axes.set_ylabel("input-referred noise density (nV/rtHz)")
     axes.grid(True, which="both", color="0.9")
     axes.legend()
-    save(figure, path, "noise bench of signoff/channel.toml at tt", [folder], commit)
+    return figure, "noise bench of signoff/channel.toml at tt", [folder]
 
 
 def draw_transient(axes, run, legend, place, log_time=False):
@@ -165,7 +165,7 @@ def draw_transient(axes, run, legend, place, log_time=False):
     axes.legend(handles=[out_line, nn_line], title=legend, loc=place)
 
 
-def draw_step_startup(rundir, path, commit):
+def draw_step_startup(rundir):
     step_folder = run_folder(rundir, "step", "tt")
     startup_folder = run_folder(rundir, "startup", "tt")
 
@@ -181,8 +181,7 @@ def draw_step_startup(rundir, path, commit):
     draw_transient(startup_axes, startup_run, "power-up, +50 mV electrode offset", "upper left",
                    log_time=True)
     startup_axes.set_xlabel("time from the start of the supply ramp (ms)")
-    save(figure, path, "step and startup benches of signoff/channel.toml at tt",
-         [step_folder, startup_folder], commit)
+    return figure, "step and startup benches of signoff/channel.toml at tt", [step_folder, startup_folder]
 
 
 def add_text(path, key, value):
@@ -240,15 +239,19 @@ def main(argv):
         print("usage: python -m nerveband.curves RUNDIR", file=sys.stderr)
         return 2
     rundir = Path(argv[1])
+
+    # every run is read before the first picture is written, so a failed run leaves doc as it was
     try:
         commit = git_commit()
-        draw_ac(rundir, DOC / "ac_corners.png", commit)
-        draw_noise(rundir, DOC / "noise_density.png", commit)
-        draw_step_startup(rundir, DOC / "step_startup.png", commit)
+        pictures = {"ac_corners.png": draw_ac(rundir),
+                    "noise_density.png": draw_noise(rundir),
+                    "step_startup.png": draw_step_startup(rundir)}
         draw_layout(DOC / "dda_layout.png", commit)
     except (CurveError, BenchError, RawFileError) as error:
         print(f"curves: {error}", file=sys.stderr)
         return 1
+    for name, (figure, source, folders) in pictures.items():
+        save(figure, DOC / name, source, folders, commit)
     return 0
 
 

@@ -29,7 +29,8 @@ def test_ac_curves_name_their_runs(rundir, tmp_path):
     for corner in curves.AC_CORNERS:
         ac_folder(rundir, corner)
     picture = tmp_path / "ac.png"
-    curves.draw_ac(rundir, picture, "0000000")
+    figure, source, folders = curves.draw_ac(rundir)
+    curves.save(figure, picture, source, folders, "0000000")
     image = Image.open(picture)
     assert image.size == (800, 500)
     assert image.info["Software"].startswith("nerveband/curves.py")
@@ -41,16 +42,14 @@ def test_missing_corner_fails(rundir, tmp_path):
     ac_folder(rundir, "tt")
     ac_folder(rundir, "slow")
     with pytest.raises(curves.CurveError, match="fast"):
-        curves.draw_ac(rundir, tmp_path / "ac.png", "0000000")
-    assert not (tmp_path / "ac.png").exists()
+        curves.draw_ac(rundir)
 
 
 def test_missing_vector_fails(rundir, tmp_path):
     for corner in curves.AC_CORNERS:
         ac_folder(rundir, corner, names=("frequency", "v(out)", "v(sp)"))
     with pytest.raises(RawFileError, match="v\\(sn\\)"):
-        curves.draw_ac(rundir, tmp_path / "ac.png", "0000000")
-    assert not (tmp_path / "ac.png").exists()
+        curves.draw_ac(rundir)
 
 
 def test_missing_raw_file_fails(rundir, tmp_path):
@@ -58,5 +57,13 @@ def test_missing_raw_file_fails(rundir, tmp_path):
         ac_folder(rundir, corner)
     (rundir / "ac" / "spec" / "ac" / "slow" / "ac.raw").unlink()
     with pytest.raises(SystemExit):
-        curves.draw_ac(rundir, tmp_path / "ac.png", "0000000")
-    assert not (tmp_path / "ac.png").exists()
+        curves.draw_ac(rundir)
+
+
+def test_missing_run_draws_nothing(rundir, capsys):
+    for corner in curves.AC_CORNERS:
+        ac_folder(rundir, corner)
+    before = {path: path.stat().st_mtime_ns for path in (ROOT / "doc").glob("*.png")}
+    assert curves.main(["curves", str(rundir)]) == 1
+    assert "noise run at tt" in capsys.readouterr().err
+    assert {path: path.stat().st_mtime_ns for path in (ROOT / "doc").glob("*.png")} == before
