@@ -146,12 +146,12 @@ stage, open-loop DDA, headroom, servo sweep and sign) at the three corners,
 `make lu-b` measures LU.b on the drawn DDA, and `make crossings` runs every row
 and block bench at the nine crossings (about 10 minutes on 8 cores).
 `make layout` draws the DDA into build/gds/dda.gds, which `signoff run
-signoff/dda.toml` checks and extracts. `make curves` runs the ac bench at tt,
-slow and fast and the noise, step and startup benches at tt into build/curves,
-and nerveband/curves.py draws from those runs and from build/gds/dda.gds the
-pictures in doc (ac_corners.png, noise_density.png, step_startup.png and
-dda_layout.png). Each picture names in its PNG text the script, the benches,
-the corners and the commit it was drawn from.
+signoff/dda.toml` checks and extracts. `make curves` (about 2 minutes) runs the
+ac bench at tt, slow and fast and the noise, step and startup benches at tt
+into build/curves, and nerveband/curves.py draws from those runs and from
+build/gds/dda.gds the pictures in doc (ac_corners.png, noise_density.png,
+step_startup.png and dda_layout.png). Each picture names in its PNG text the
+script, the benches, the corners and the commit it was drawn from.
 
 ## Layout
 
