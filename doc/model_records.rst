@@ -33,13 +33,17 @@ The spikes are the first derivative of a Gaussian with sigma 0.25 ms, whose two 
 of opposite sign are 0.5 ms apart. Ten of them, 0.25 s apart from 0.3 s,
 span the ramp. Each amplitude (50, 100, 200 and 500 uV peak) runs with
 ``linear=False`` and with ``linear=True``, and each run has the response to the
-drift alone, from the same model in the same mode, subtracted. The distortion is the
-rms of the difference between the two responses over the windows from 2 ms before to
-8 ms after each spike, against the rms of the linear response there.
+drift alone, from the same model in the same mode, subtracted. The windows run from
+2 ms before to 8 ms after each spike. Three figures are given. The difference is the
+rms of nonlinear minus linear over the windows, against the rms of the linear
+response there. The linear response is then scaled to the nonlinear one by least
+squares in each window, which takes up the gain that the offset sets at that spike.
+The gain figure is the largest of those scales in dB, and the shape figure is the
+difference that is left, against the same linear rms.
 
 The record has no limit. It fails only when a corner cannot be run or measured.
 
-Run of 2026-12-24 at commit 7eac2ad, ``make thd``, which runs::
+Run of 2026-12-24 at commit 2106f6c, ``make thd``, which runs::
 
    signoff sim signoff/channel.toml model --corner tt,slow,fast --samples 0 -j 2 --out build/records/thd
    build/venv/bin/python -m nerveband.records thd build/records/thd --corner tt,slow,fast
@@ -50,42 +54,48 @@ and divider are schematic.
 .. csv-table::
    :header: "Figure", "tt", "slow", "fast"
 
-   "Worst THD, harmonics 2 to 5 (dB)", -104.4, -103.6, -106.0
+   "Worst THD, harmonics 2 to 5 (dB)", -104.3, -103.5, -105.9
    "Window of the worst THD (s)", 1.10, 1.10, 1.10
-   "THD at 0 mV, before the ramp (dB)", -121.5, -121.4, -122.4
-   "THD at 50 mV, after the ramp (dB)", -121.1, -121.1, -121.6
-   "Tone gain at 0 mV (dB)", 26.126, 26.037, 26.200
-   "Tone gain at 50 mV (dB)", 26.120, 26.032, 26.193
-   "Spike distortion, 50 uV (dB)", -66.5, -68.2, -64.1
-   "Spike distortion, 100 uV (dB)", -66.5, -68.1, -64.1
-   "Spike distortion, 200 uV (dB)", -66.1, -67.3, -64.0
-   "Spike distortion, 500 uV (dB)", -61.2, -60.8, -61.5
-   "Peak of out, 500 uV spike (mV)", 11.10, 10.98, 11.19
+   "THD at 0 mV, before the ramp (dB)", -121.3, -121.2, -122.2
+   "THD at 50 mV, after the ramp (dB)", -120.9, -120.9, -121.4
+   "Tone gain at 0 mV (dB)", 26.152, 26.067, 26.221
+   "Tone gain at 50 mV (dB)", 26.146, 26.062, 26.214
+   "Spike difference, 50 uV (dB)", -66.5, -68.2, -64.1
+   "Spike difference, 500 uV (dB)", -61.2, -60.7, -61.5
+   "Spike gain change, largest (dB)", 0.0058, 0.0047, 0.0076
+   "Spike shape, 50 uV (dB)", -86.4, -85.0, -88.2
+   "Spike shape, 100 uV (dB)", -80.8, -79.5, -82.6
+   "Spike shape, 200 uV (dB)", -73.7, -72.6, -75.5
+   "Spike shape, 500 uV (dB)", -62.2, -61.3, -64.0
+   "Peak of out, 500 uV spike (mV)", 11.13, 11.02, 11.21
 
 .. csv-table:: THD in each window
    :header: "Start (s)", "Offset (mV)", "tt (dB)", "slow (dB)", "fast (dB)"
 
-   0.05, 0.0, -121.5, -121.4, -122.4
-   0.30, 1.2, -113.4, -112.7, -114.7
-   0.70, 10.3, -106.1, -105.3, -107.7
-   1.10, 25.0, -104.4, -103.6, -106.0
-   1.50, 39.7, -106.2, -105.4, -107.8
-   1.90, 48.8, -113.7, -113.0, -114.9
-   2.50, 50.0, -121.1, -121.1, -121.6
+   0.05, 0.0, -121.3, -121.2, -122.2
+   0.30, 1.2, -113.2, -112.5, -114.6
+   0.70, 10.3, -106.0, -105.2, -107.6
+   1.10, 25.0, -104.3, -103.5, -105.9
+   1.50, 39.7, -106.1, -105.3, -107.7
+   1.90, 48.8, -113.5, -112.9, -114.8
+   2.50, 50.0, -120.9, -120.9, -121.4
 
-The tone gain is 0.02 dB under the model's small-signal gain (model_gain_db of the
-same run is 26.146, 26.059 and 26.218 dB), which is the error of the 5 us step.
+The tone gain at 0 mV lies within 0.01 dB of the model's small-signal gain
+(model_gain_db of the same run is 26.146, 26.059 and 26.218 dB). The time-domain
+model holds the DDA at its dc gain, which reads that much high at 1 kHz.
 
 THD follows the ramp's slope and not the offset itself. The servo must carry a
 current that is proportional to the slope, so out sits away from the servo's rest
 point, on the curved part of its tanh transfer, and a second harmonic appears. At a
 constant offset of 0 or 50 mV the THD is the same.
 
-From 50 to 200 uV the spike distortion hardly changes with amplitude, because most of
-it is a gain difference and not a curve. The input pair's slope falls with the offset,
-as the tone gain shows (0.006 dB lower at 50 mV, or -63 dB as a fraction), while the
-linear model keeps the slope at 0 mV. At 500 uV out swings 11 mV and the servo's tanh
-adds its own distortion.
+The plain difference hardly changes from 50 to 200 uV, because most of it is a gain
+difference and not a curve. The input pair's slope falls with the offset, as the tone
+gain shows (0.006 dB lower at 50 mV, or -63 dB as a fraction), while the linear model
+keeps the slope at 0 mV. With that gain taken up per spike, the change of shape falls
+by 6 dB for each halving of the amplitude, as a second-order term does, from -62 dB at
+500 uV to -86 dB at 50 uV at tt. At 500 uV out swings 11 mV, and the servo's tanh
+carries most of it.
 
 Long noise record
 -----------------
@@ -103,7 +113,7 @@ same corner are each integrated over the base-10 third-octave bands centred from
 points). A band deviation is 20 log of the record's band rms over the channel's. The
 record fails at a corner when any band deviates by more than 1 dB.
 
-Run of 2026-12-24 at commit 7eac2ad, ``make noise-record``, which runs::
+Run of 2026-12-24 at commit 2106f6c, ``make noise-record``, which runs::
 
    signoff sim signoff/channel.toml model noise --corner tt,slow,fast --samples 0 -j 2 --out build/records/noise
    build/venv/bin/python -m nerveband.records noise build/records/noise --corner tt,slow,fast
@@ -115,7 +125,7 @@ Every corner ran and passed.
 
    "Largest band deviation (dB)", -0.23, -0.23, -0.22
    "Band of the largest deviation (Hz)", 100, 100, 100
-   "Record at out, 100 Hz to 5 kHz (uVrms)", 132.69, 126.30, 143.21
+   "Record at out, 100 Hz to 5 kHz (uVrms)", 133.79, 127.34, 144.37
    "Channel at out, 100 Hz to 5 kHz (uVrms)", 133.51, 127.11, 144.04
    "Result (limit 1 dB)", pass, pass, pass
 
@@ -126,25 +136,27 @@ Every corner ran and passed.
    126, -0.08, -0.08, -0.07
    158, 0.05, 0.05, 0.05
    200, 0.15, 0.15, 0.15
-   251, -0.13, -0.14, -0.13
-   316, 0.04, 0.04, 0.05
-   398, -0.01, -0.02, -0.01
-   501, 0.19, 0.18, 0.19
-   631, -0.02, -0.02, -0.01
-   794, -0.10, -0.10, -0.09
-   1000, -0.12, -0.13, -0.11
-   1259, 0.09, 0.09, 0.10
-   1585, -0.06, -0.07, -0.05
-   1995, -0.05, -0.06, -0.04
-   2512, 0.00, -0.01, 0.01
-   3162, -0.13, -0.14, -0.12
-   3981, -0.17, -0.17, -0.17
-   5012, -0.18, -0.16, -0.19
+   251, -0.13, -0.13, -0.13
+   316, 0.05, 0.04, 0.05
+   398, -0.01, -0.01, -0.01
+   501, 0.20, 0.19, 0.20
+   631, -0.00, -0.01, -0.00
+   794, -0.08, -0.09, -0.08
+   1000, -0.10, -0.10, -0.09
+   1259, 0.13, 0.13, 0.14
+   1585, -0.00, -0.00, -0.00
+   1995, 0.03, 0.04, 0.03
+   2512, 0.12, 0.13, 0.12
+   3162, 0.04, 0.05, 0.03
+   3981, 0.05, 0.06, 0.04
+   5012, 0.09, 0.10, 0.09
 
-Below 3 kHz the deviations scatter about zero, and the scatter repeats from corner to
-corner because every corner uses the same seed. It is the estimate's own spread, which
-is largest in the narrow low bands. From 3 to 5 kHz the record sits 0.1 to 0.2 dB low
-at every corner. There the model's upper corner is about 1 % below the channel's (the
-model bench's f_high_error_pct in the same run is 0.94, 0.74 and 1.17 %), and the
-implicit step of ``transient()`` at 5 us, against the divider's r2 c2 of 32 us at tt,
-loses a little more gain near the corner.
+The deviations scatter about zero, and the scatter repeats from corner to corner
+because every corner uses the same seed. It is the estimate's own spread, which is
+largest in the narrow low bands.
+
+An earlier run at commit 7eac2ad stepped the divider's state by implicit Euler. There
+the record sat 0.1 to 0.2 dB low from 3 to 5 kHz at every corner (-0.18 dB in the
+5012 Hz band at tt), because that step lost gain near the upper corner. The divider's
+state now steps exactly for its input held at the step's mean, and the same bands read
+0.04 to 0.09 dB.
