@@ -28,37 +28,41 @@ and absorbs the electrodes' DC offset.
 
 ## Results
 
-The table holds two runs. The schematic columns are the channel with the DDA's
-schematic and its estimated wire loads, from `signoff sim
-crossings/crossings.toml` of every bench at commit 5de06ce (2026-12-24), after
+The table marks each figure with where it comes from. The schematic columns are
+the channel with the DDA's schematic and its estimated wire loads, from `signoff
+sim crossings/crossings.toml` of every bench at commit 5de06ce (2026-12-24), after
 the bias and nodeset repairs and before R2 was cut from 20 to 19 units, so its
 gain sits 0.43 dB higher. Its mismatch rows are `signoff sim
 signoff/channel.toml ac offset cmrr --corner tt` at the same commit. The
 extracted columns are the channel on the drawn DDA's extracted netlist, from
-the `signoff run` of `make crossings` at commit 89211b7 (2026-12-24,
-build/crossings/signoff/spec/values.csv), whose tt, slow and fast corners are
-the ones that CI runs. The clean-clone CI run of commit 81671f7 gave the same
-figures at those three corners. signoff's values.csv labels these rows schematic, because
-the bias, servo and divider in them are still schematic. Mismatch rows take ten
-fixed-seed samples at tt. The model is not built yet, so no figure here is a
-model figure.
+`signoff run signoff/channel.toml` at commit 99e8483 (2026-12-24), which gave the
+same figures as the `make crossings` run at commit 89211b7 at these three
+corners. signoff's values.csv labels these rows schematic, because the bias,
+servo and divider in them are still schematic. The model columns are the Python
+model's, from the model bench of the same run, whose parameters are fitted to
+block simulations at each corner. Mismatch rows take ten fixed-seed samples at
+tt. doc/datasheet.rst holds the whole table with the settling, the mismatch
+statistics, the crossings and the area.
 
-| Row | Limit | Schematic tt | slow | fast | Extracted tt | slow | fast |
-|---|---|---|---|---|---|---|---|
-| Midband gain at 1 kHz (dB) | 25 to 27 | 26.58 | 26.50 | 26.65 | 26.15 | 26.07 | 26.22 |
-| Midband gain, mismatch samples (dB) | 25 to 27 | 26.47 to 26.64 | | | 26.09 to 26.26 | | |
-| Upper -3 dB corner (kHz) | 3.5 to 7 | 4.88 | 4.09 | 5.90 | 4.89 | 4.09 | 5.91 |
-| Lower -3 dB corner (Hz) | 30 to 300 | 90.8 | 86.7 | 91.2 | 86.4 | 82.5 | 86.8 |
-| Input noise, 100 Hz to 5 kHz (uVrms) | at most 14 | 7.23 | 7.05 | 7.63 | 7.23 | 7.04 | 7.62 |
-| Phase margin, full feedback, 2 pF (deg) | at least 55 | 73.6 | 78.2 | 66.6 | 71.8 | 76.9 | 64.6 |
-| Gain drop at +-50 mV electrode offset (dB) | at most 1 | 0.024 | 0.019 | 0.028 | 0.024 | 0.020 | 0.028 |
-| Gain drop, mismatch samples, worst (dB) | at most 1 | 0.053 | | | 0.035 | | |
-| Power at 3.3 V, 27 C (uW) | at most 100 | 64.9 | 64.8 | 64.9 | 64.9 | 64.8 | 64.9 |
-| Recovery from a 50 mV offset step (ms) | at most 40 | 1 | 1 | 1 | 1 | 1 | 1 |
-| Power-up until the tone is in band (ms) | at most 1000 | 1 | 1 | 1 | 1 | 1 | 1 |
-| CMRR at 1 kHz, mismatch samples, worst (dB, stretch) | at least 70 | 90.1 | | | 85.5 | | |
-| PSRR from vdd at 1 kHz (dB, stretch) | at least 50 | 86.5 | 87.1 | 85.8 | 60.1 | 60.9 | 59.2 |
-| PSRR from vss at 1 kHz (dB, stretch) | at least 50 | 56.2 | 56.7 | 55.7 | 54.7 | 55.2 | 54.2 |
+| Row | Limit | Schematic tt | slow | fast | Extracted tt | slow | fast | Model tt | slow | fast |
+|---|---|---|---|---|---|---|---|---|---|---|
+| Midband gain at 1 kHz (dB) | 25 to 27 | 26.58 | 26.50 | 26.65 | 26.15 | 26.07 | 26.22 | 26.15 | 26.06 | 26.22 |
+| Midband gain, mismatch samples (dB) | 25 to 27 | 26.47 to 26.64 | | | 26.09 to 26.26 | | | | | |
+| Upper -3 dB corner (kHz) | 3.5 to 7 | 4.88 | 4.09 | 5.90 | 4.89 | 4.09 | 5.91 | 4.84 | 4.06 | 5.84 |
+| Model against extracted, upper corner (%) | at most 10 | | | | | | | 0.94 | 0.74 | 1.17 |
+| Lower -3 dB corner (Hz) | 30 to 300 | 90.8 | 86.7 | 91.2 | 86.4 | 82.5 | 86.8 | 86.2 | 82.3 | 86.6 |
+| Input noise, 100 Hz to 5 kHz (uVrms) | at most 14 | 7.23 | 7.05 | 7.63 | 7.23 | 7.04 | 7.62 | | | |
+| Input noise density at 1 kHz (nV/rtHz) | | | | | 104.4 | 102.4 | 109.5 | 104.5 | 102.5 | 109.7 |
+| Phase margin, full feedback, 2 pF (deg) | at least 55 | 73.6 | 78.2 | 66.6 | 71.8 | 76.9 | 64.6 | | | |
+| Gain drop at +-50 mV electrode offset (dB) | at most 1 | 0.024 | 0.019 | 0.028 | 0.024 | 0.020 | 0.028 | | | |
+| Gain drop, mismatch samples, worst (dB) | at most 1 | 0.053 | | | 0.035 | | | | | |
+| Power at 3.3 V, 27 C (uW) | at most 100 | 64.9 | 64.8 | 64.9 | 64.9 | 64.8 | 64.9 | | | |
+| Recovery from a 50 mV offset step (ms) | at most 40 | 1 | 1 | 1 | 1 | 1 | 1 | | | |
+| out within 10 mV after a 50 mV step (ms) | | | | | 21 | 24 | 20 | 22 | 24 | 20 |
+| Power-up until the tone is in band (ms) | at most 1000 | 1 | 1 | 1 | 1 | 1 | 1 | | | |
+| CMRR at 1 kHz, mismatch samples, worst (dB, stretch) | at least 70 | 90.1 | | | 85.5 | | | | | |
+| PSRR from vdd at 1 kHz (dB, stretch) | at least 50 | 86.5 | 87.1 | 85.8 | 60.1 | 60.9 | 59.2 | | | |
+| PSRR from vss at 1 kHz (dB, stretch) | at least 50 | 56.2 | 56.7 | 55.7 | 54.7 | 55.2 | 54.2 | | | |
 
 Recovery and power-up are resolved to one tone period (1 ms). out stays inside
 its swing through a 50 mV step at every corner, so the tone is back in band one
@@ -66,7 +70,7 @@ period after the step while the servo is still moving nn. The servo's own
 settling shows in settle_ms of the step and startup benches: out is back within
 10 mV of its final level 21 / 24 / 20 ms after a 50 mV step and 26 / 29 / 23 ms
 after power-up with 50 mV of electrode offset, at tt, slow and fast on the
-extracted DDA (build/crossings/blocks.log of the same `make crossings`).
+extracted DDA.
 doc/crossings.rst has every row at the nine crossings that CI does not run.
 
 The extracted DDA costs CMRR and PSRR from vdd. Both come from capacitance onto
@@ -109,7 +113,8 @@ Not checked:
 - Antennas and the voltage across each device, which signoff does not check.
   Every device is sg13_hv and the supply is at most 3.6 V.
 - The bias, servo and divider are not drawn. They are simulated from their
-  schematics with estimated wire loads, and their area is not measured.
+  schematics with estimated wire loads, and their area is an estimate, the sum
+  of their devices (`python -m nerveband.area netlist/*.spice`).
 - The channel benches give nodes inside the drawn DDA by their extracted names
   (doc/failures.rst, nodesets lost on the extracted DDA), so they run only on
   the extracted DDA and no longer on its schematic.
@@ -117,8 +122,11 @@ Not checked:
   because the drawn DDA has no first-stage subcircuit. Its figures are
   schematic.
 - The crossings are not run in CI. `make crossings` runs them, and
-  doc/crossings.rst records its results.
-- The Python model and its model_f_high row are not built yet.
+  doc/crossings.rst records its results. Their last run predates the model
+  bench and the C2 fault, so neither has been run at the crossings.
+- The model's long records (THD on a drifting offset and a 20 s noise record)
+  are not run in CI. `make thd` and `make noise-record` run them, and
+  doc/model_records.rst records their results.
 
 ## Tools
 
