@@ -7,7 +7,7 @@ RUNS := $(filter-out $(LOCKED),$(CONFIGS))
 CHANNEL_BENCHES := ac noise stability offset power cmrr psrr step startup
 BLOCK_BENCHES := bias first_stage dda_open_loop headroom servo_dc servo_sign
 
-.PHONY: setup tt blocks crossings curves thd noise-record test pytest layout lu-b signoff pending
+.PHONY: setup tt blocks crossings curves thd noise-record test pytest layout lu-b signoff release pending
 
 # a venv of its own, because an externally managed python refuses pip
 setup: $(VENV)/.installed
@@ -82,6 +82,13 @@ signoff: layout
 	@for config in $(RUNS); do \
 	  echo "== signoff run $$config"; \
 	  signoff run $$config || exit 1; \
+	done
+
+# the release bars, which allow nothing open
+release: setup layout
+	@for config in $(RUNS); do \
+	  echo "== signoff run --release $$config"; \
+	  signoff run $$config --release || exit 1; \
 	done
 
 pending:

@@ -80,17 +80,49 @@ under them. The schematic carries that plate's estimated loads. Without it the
 PSRR from vss fell to 38 dB in a design run. What is not met or not built yet is
 listed in `signoff/pending`.
 
+## Model
+
+nerveband/model.py is the channel's model, in its equations:
+
+```
+out / (inp - inn) = k / (beta + S + 1/A)
+1/beta = 1 + (R2/R1) / (1 + j f/f_p)
+A = A0 / ((1 + j f/f_p1)(1 + j f/f_p2))
+S = (Gm_s / (1 + j f/f_gm) - j 2 pi f C_nn,out) / (j 2 pi f (C_s + C_nn) + G_nn)
+```
+
+k is the input pair's gain over the feedback pair's, and S is the fall of nn per
+volt of out. The input-referred noise density is the root sum of squares of the
+electrodes', the DDA's, the divider's and the servo's shares. A time-domain form
+holds the DDA at its dc gain with its measured pair transfer and output swing,
+and the servo as a tanh on each side, for the servo's settling and the long
+records.
+
+The model bench (`model` in signoff/channel.toml, nerveband/model_bench.py) runs
+three block decks in bench/model through signoff's corner header and cells: the
+DDA (Tian's loop gain at full feedback, the pair ratio, the pair transfer over
++-80 mV, its noise, its swing and the feed from out into its nn pin), the divider
+(its transfer to the tap and the noise there) and the servo (its dc transfer, the
+phase of Gm_s, the admittance at nn and its noise current). It fits the
+parameters, runs the channel's own ac and noise benches beside them, and prints
+f_high_error_pct for the model_f_high row with the gain, both corners, the noise
+density at 1 kHz and the step settling from both. The searches it uses (servo
+transfer, output swing, loop crossings and phase margin) are tested functions in
+nerveband/measure.py, which the block benches use as well. The fitted parameters
+go to model.json in the bench's run folder, which nerveband/records.py reads.
+
 ## Checks
 
 `make test` runs, in order: the pytest suite (measurements, raw-file reader,
-post scripts, curves, the feedback generator and the LU.b script), `make
+post scripts, the model and its records, the area estimate, curves, the feedback
+generator and the LU.b script), `make
 layout`, the own LU.b measurement on the drawn DDA, the block benches at tt,
 slow and fast, `signoff run` on signoff/channel.toml and signoff/dda.toml, and
 prints the pending list. signoff/dda.toml holds the drawn DDA to the kit's DRC
 deck with the recommended rules switched on, to LVS against netlist/dda.spice,
 and to the follower's phase margin on its extracted netlist at the three corners.
 signoff/channel.toml holds every row of the specification on the channel with
-the extracted DDA.
+the extracted DDA, and the model's upper corner to within 10% of the channel's.
 
 - The wide-metal spacing rules of the specification (M1.e, M1.f, Mn.e, Mn.f and
   TM2.bR) are in the kit's DRC deck with the specification's widths, runs and
