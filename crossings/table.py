@@ -13,7 +13,8 @@ ROWS = [("gain", "Gain (dB)", "{:.2f}"), ("f_high", "f_high (kHz)", "{:.2f}"),
         ("f_low", "f_low (Hz)", "{:.1f}"), ("noise", "Noise (uVrms)", "{:.2f}"),
         ("phase_margin", "PM (deg)", "{:.1f}"), ("offset_gain_drop", "Drop (dB)", "{:.3f}"),
         ("offset_recovery", "Recovery (ms)", "{:.0f}"), ("startup", "Power-up (ms)", "{:.0f}"),
-        ("psrr_vss", "PSRR vss (dB)", "{:.1f}"), ("power", "Power (uW)", "{:.1f}")]
+        ("psrr_vss", "PSRR vss (dB)", "{:.1f}"), ("power", "Power (uW)", "{:.1f}"),
+        ("model_f_high", "Model f_high (%)", "{:.2f}")]
 SCALE = {"f_high": 1e-3}
 BLOCK_FIGURES = [("headroom", "tail_margin_mv", "Tail margin (mV)", "{:.0f}"),
                  ("headroom", "swing_low_v", "Swing low (V)", "{:.2f}"),

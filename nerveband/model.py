@@ -204,10 +204,12 @@ def servo_current(p, v_out):
 def transient(p, t, v_in, linear=False):
     """(out, nn) about vcm for an electrode voltage v_in on the uniform time grid t, from rest.
 
-    The dda is taken at its dc gain, which leaves out its loop gain's fall over the band: at tt
-    the time-domain gain reads 0.01 dB above closed_loop() at 1 kHz and 0.13 dB above it at 5 kHz. The divider's state steps exactly for its input held at the step's mean, and the servo's,
-    whose time constant is ms, steps explicitly. The conductance at nn is left out, since it is under a thousandth of gm_s.
-    With linear set, the pair transfer, the swing and the servo are linear.
+    The dda is taken at its dc gain, which leaves out its loop gain's fall over the band. At tt
+    the time-domain gain reads 0.01 dB above closed_loop() at 1 kHz and 0.13 dB above it at
+    5 kHz. The divider's state steps exactly for its input held at the step's mean, and the
+    servo's, whose time constant is ms, steps explicitly. The conductance at nn is left out,
+    since it is under a thousandth of gm_s. With linear set, the pair transfer, the swing and
+    the servo are linear.
     """
     t = np.asarray(t, dtype=float)
     v_in = np.asarray(v_in, dtype=float)

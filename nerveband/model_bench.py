@@ -86,7 +86,7 @@ def fit_dda(plots):
     pin = feed[at] * (pin_run["v(sout)"][at] - pin_run["v(vcm2)"][at]) - pin_run["i(vnnsw)"][at]
     c_nn = float(pin.imag / omega)
 
-    # the same from dc, as a power series in the input pair's voltage
+    # pair transfer from dc, as a power series in the input pair's voltage
     up, down, swing_up, swing_down = plots_of(plots, "DC transfer characteristic", 4)
     v_pair, out = joined_sweep(up, down, "v(fout)")
     out = out - joined_sweep(up, down, "v(vcm1)")[1]
@@ -97,15 +97,17 @@ def fit_dda(plots):
 
     spectrum = plots_of(plots, "Noise Spectral Density Curves", 1)[0]
     noise_hz = spectrum["frequency"].real
-    loop_noise = np.abs(np.interp(np.log(noise_hz), np.log(freq), np.abs(loop)))
+    # the follower passes its own noise at A/(1 + A)
+    loop_noise = np.interp(np.log(noise_hz), np.log(freq), np.abs(loop))
     dda_noise = spectrum["onoise_spectrum"].real * (1 + 1 / loop_noise)
 
     figures = {"a0_db": 20 * math.log10(a0), "f_p1_hz": f_p1, "gbw_mhz": f_unity / 1e6,
                "pm_follower_deg": margin, "f_p2_mhz": f_p2 / 1e6, "pair_ratio": pair_ratio,
                "pair_slope": pair_poly[1], "swing_low_v": low, "swing_high_v": high,
                "c_nn_out_ff": c_nn_out * 1e15, "c_nn_pf": c_nn * 1e12}
-    values = {"a0": a0, "f_p1": f_p1, "f_p2": f_p2, "pair_ratio": pair_ratio, "c_nn_out": c_nn_out, "c_nn": c_nn,
-              "pair_poly": tuple(pair_poly), "swing_low": low - vcm, "swing_high": high - vcm}
+    values = {"a0": a0, "f_p1": f_p1, "f_p2": f_p2, "pair_ratio": pair_ratio,
+              "pair_poly": tuple(pair_poly), "swing_low": low - vcm, "swing_high": high - vcm,
+              "c_nn_out": c_nn_out, "c_nn": c_nn}
     return values, noise_hz, dda_noise, figures
 
 
