@@ -7,7 +7,7 @@ that those three leave out: slow transistors with low passives and when hot,
 fast transistors at low supply and with high passives, and typical transistors
 at opposite ends of supply and temperature. crossings/crossings.toml adds them
 to signoff/channel.toml, and make crossings runs signoff run on it
-(every row, the mismatch samples at tt and the planted fault) and then
+(every row, the mismatch samples at tt and the planted faults) and then
 signoff sim of the block benches, step and startup at all twelve corners.
 crossings/table.py prints the tables below from the run's
 build/crossings/signoff/spec/values.csv and build/crossings/blocks.log.
@@ -35,52 +35,52 @@ of its final value, the worse sign of a 50 mV step and of power-up with 0 and
 Extracted DDA
 -------------
 
-Run of 2026-12-24 at commit 89211b7, ``make crossings``. The DDA is the drawn
-cell's extracted netlist, and the bias, servo and divider are schematic with
-their estimated wire loads. Every row was met at every corner. The last line was
-SIGNOFF OPEN, with only model_f_high open because the model is not built. Over
-the twelve corners the stretch rows gave CMRR 85.5 dB (worst of ten mismatch
-samples at tt), PSRR from vdd at least 59.2 dB and PSRR from vss at least
-54.2 dB. The run logs hold no transient fallback and no gmin stepping, except
-four dynamic gmin notes in the headroom bench at ss_3v6_0c_wcs.
+Run of 2026-12-24 at commit 63c98b2, ``make crossings``, with the model column
+added to crossings/table.py while the run went on. The DDA is the drawn cell's
+extracted netlist, and the bias, servo and divider are schematic with their
+estimated wire loads. Every row was met at every corner, the model's upper
+corner among them, and both planted circuit faults were caught. The last line
+was SIGNOFF PASS. Over the twelve corners the stretch rows gave CMRR 85.5 dB
+(worst of ten mismatch samples at tt), PSRR from vdd at least 59.2 dB and PSRR
+from vss at least 54.2 dB. The channel's figures are the same, to the printed
+digits, as those of the run at commit 89211b7, whose circuits were the same.
 
 .. csv-table::
-   :header: "Corner", "Gain (dB)", "f_high (kHz)", "f_low (Hz)", "Noise (uVrms)", "PM (deg)", "Drop (dB)", "Recovery (ms)", "Power-up (ms)", "PSRR vss (dB)", "Power (uW)"
+   :header: "Corner", "Gain (dB)", "f_high (kHz)", "f_low (Hz)", "Noise (uVrms)", "PM (deg)", "Drop (dB)", "Recovery (ms)", "Power-up (ms)", "PSRR vss (dB)", "Power (uW)", "Model f_high (%)"
 
-   tt, 26.15, 4.89, 86.4, 7.23, 71.8, 0.024, 1, 1, 54.7, 64.9
-   slow, 26.07, 4.09, 82.5, 7.04, 76.9, 0.020, 1, 1, 55.2, 64.8
-   fast, 26.22, 5.91, 86.8, 7.62, 64.6, 0.028, 1, 1, 54.2, 64.9
-   ss_2v7_0c_bcs, 26.22, 6.04, 101.4, 6.83, 65.4, 0.026, 1, 1, 54.4, 64.8
-   ss_2v7_70c_bcs, 26.21, 5.90, 80.5, 7.83, 64.0, 0.025, 1, 1, 54.6, 64.8
-   ss_3v6_70c_bcs, 26.21, 5.90, 82.4, 7.83, 64.3, 0.025, 1, 1, 54.3, 64.8
-   ff_2v7_70c_bcs, 26.22, 5.90, 84.6, 7.61, 64.3, 0.028, 1, 1, 54.5, 64.9
-   ff_2v7_70c_wcs, 26.06, 4.00, 68.9, 7.88, 76.6, 0.021, 1, 1, 55.3, 64.9
-   ff_3v6_70c_wcs, 26.06, 4.01, 70.6, 7.89, 76.8, 0.021, 1, 1, 55.0, 64.9
-   ss_3v6_0c_wcs, 26.08, 4.09, 84.3, 7.05, 77.1, 0.020, 1, 1, 55.0, 64.8
-   tt_2v7_70c, 26.14, 4.81, 74.2, 7.84, 70.8, 0.023, 1, 1, 55.0, 64.9
-   tt_3v6_0c, 26.16, 4.93, 95.8, 6.84, 72.0, 0.024, 1, 1, 54.6, 64.9
+   tt, 26.15, 4.89, 86.4, 7.23, 71.8, 0.024, 1, 1, 54.7, 64.9, 0.94
+   slow, 26.07, 4.09, 82.5, 7.04, 76.9, 0.020, 1, 1, 55.2, 64.8, 0.74
+   fast, 26.22, 5.91, 86.8, 7.62, 64.6, 0.028, 1, 1, 54.2, 64.9, 1.17
+   ss_2v7_0c_bcs, 26.22, 6.04, 101.4, 6.83, 65.4, 0.026, 1, 1, 54.4, 64.8, 1.12
+   ss_2v7_70c_bcs, 26.21, 5.90, 80.5, 7.83, 64.0, 0.025, 1, 1, 54.6, 64.8, 1.12
+   ss_3v6_70c_bcs, 26.21, 5.90, 82.4, 7.83, 64.3, 0.025, 1, 1, 54.3, 64.8, 1.12
+   ff_2v7_70c_bcs, 26.22, 5.90, 84.6, 7.61, 64.3, 0.028, 1, 1, 54.5, 64.9, 1.17
+   ff_2v7_70c_wcs, 26.06, 4.00, 68.9, 7.88, 76.6, 0.021, 1, 1, 55.3, 64.9, 0.81
+   ff_3v6_70c_wcs, 26.06, 4.01, 70.6, 7.89, 76.8, 0.021, 1, 1, 55.0, 64.9, 0.80
+   ss_3v6_0c_wcs, 26.08, 4.09, 84.3, 7.05, 77.1, 0.020, 1, 1, 55.0, 64.8, 0.74
+   tt_2v7_70c, 26.14, 4.81, 74.2, 7.84, 70.8, 0.023, 1, 1, 55.0, 64.9, 0.94
+   tt_3v6_0c, 26.16, 4.93, 95.8, 6.84, 72.0, 0.024, 1, 1, 54.6, 64.9, 0.96
 
 .. csv-table::
    :header: "Corner", "Tail margin (mV)", "Swing low (V)", "Swing below vdd (V)", "GBW (MHz)", "Follower PM (deg)", "o1x pole (MHz)", "Gm_s (nS)", "Unit current (uA)", "Step settling (ms)", "Power-up settling (ms)"
 
    tt, 119, 0.10, 0.10, 3.19, 72.4, 3.02, 1.29, 1.022, 21, 26
    slow, 142, 0.08, 0.10, 3.40, 77.5, 3.16, 1.36, 1.015, 24, 29
-   fast, 88, 0.21, 0.23, 2.92, 65.1, 2.79, 1.16, 1.027, 20, 23
+   fast, 88, 0.11, 0.13, 2.92, 65.1, 2.79, 1.16, 1.027, 20, 23
    ss_2v7_0c_bcs, 99, 0.08, 0.10, 3.43, 66.0, 3.17, 1.36, 1.016, 19, 25
    ss_2v7_70c_bcs, 78, 0.10, 0.12, 2.80, 64.4, 2.78, 1.08, 1.016, 21, 26
-   ss_3v6_70c_bcs, 80, 0.21, 0.23, 2.83, 64.8, 2.80, 1.10, 1.026, 20, 25
+   ss_3v6_70c_bcs, 80, 0.11, 0.13, 2.83, 64.8, 2.80, 1.10, 1.026, 20, 25
    ff_2v7_70c_bcs, 86, 0.10, 0.14, 2.90, 64.8, 2.77, 1.13, 1.018, 20, 24
    ff_2v7_70c_wcs, 130, 0.12, 0.12, 2.78, 77.1, 2.77, 1.13, 1.017, 25, 29
-   ff_3v6_70c_wcs, 132, 0.21, 0.23, 2.81, 77.4, 2.79, 1.16, 1.026, 24, 27
-   ss_3v6_0c_wcs, 144, 0.21, 0.23, 3.45, 77.7, 3.19, 1.39, 1.024, 23, 28
+   ff_3v6_70c_wcs, 132, 0.11, 0.13, 2.81, 77.4, 2.79, 1.16, 1.026, 24, 27
+   ss_3v6_0c_wcs, 144, 0.09, 0.11, 3.45, 77.7, 3.19, 1.39, 1.024, 23, 28
    tt_2v7_70c, 104, 0.10, 0.12, 2.76, 71.3, 2.77, 1.11, 1.017, 23, 27
-   tt_3v6_0c, 127, 0.21, 0.23, 3.50, 72.7, 3.18, 1.43, 1.025, 21, 25
+   tt_3v6_0c, 127, 0.09, 0.11, 3.50, 72.7, 3.18, 1.43, 1.025, 21, 25
 
-The swing figures at 3.6 V are the limits of the sweep (vcm +-80 mV at the input,
-about +-1.6 V at out), not of the output stage. The headroom bench now sweeps the
-input +-100 mV (doc/failures.rst, output swing read at the end of its sweep),
-and at the 3.6 V crossings it gives 0.09 to 0.11 V above vss and 0.11 to 0.13 V
-below vdd.
+The headroom bench sweeps the input 100 mV either side of vcm (doc/failures.rst,
+output swing read at the end of its sweep). The run at commit 89211b7 swept
+80 mV and reported the ends of that sweep as the swing at 3.6 V (0.21 V above
+vss and 0.23 V below vdd).
 
 The first run on the drawn DDA, at commit 98706ee the same day, failed. The
 startup bench stopped at tt with a timestep too small on iref at 7.4 us, so the

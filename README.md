@@ -36,7 +36,7 @@ gain sits 0.43 dB higher. Its mismatch rows are `signoff sim
 signoff/channel.toml ac offset cmrr --corner tt` at the same commit. The
 extracted columns are the channel on the drawn DDA's extracted netlist, from
 `signoff run signoff/channel.toml` at commit 99e8483 (2026-12-24), which gave the
-same figures as the `make crossings` run at commit 89211b7 at these three
+same figures as the `make crossings` run at commit 63c98b2 at these three
 corners. signoff's values.csv labels these rows schematic, because the bias,
 servo and divider in them are still schematic. The model columns are the Python
 model's, from the model bench of the same run, whose parameters are fitted to
@@ -154,8 +154,7 @@ Not checked:
   because the drawn DDA has no first-stage subcircuit. Its figures are
   schematic.
 - The crossings are not run in CI. `make crossings` runs them, and
-  doc/crossings.rst records its results. Their last run predates the model
-  bench and the C2 fault, so neither has been run at the crossings.
+  doc/crossings.rst records its results.
 - The model's long records (THD on a drifting offset and a 20 s noise record)
   are not run in CI. `make thd` and `make noise-record` run them, and
   doc/model_records.rst records their results.
