@@ -124,6 +124,10 @@ and to the follower's phase margin on its extracted netlist at the three corners
 signoff/channel.toml holds every row of the specification on the channel with
 the extracted DDA, and the model's upper corner to within 10% of the channel's.
 
+`make release` runs `signoff run --release` on both configurations, which allows
+nothing open. Its run of 2026-12-24 at commit f6bf47b ended SIGNOFF PASS on
+signoff/channel.toml and on signoff/dda.toml, in 2 minutes on 8 cores.
+
 - The wide-metal spacing rules of the specification (M1.e, M1.f, Mn.e, Mn.f and
   TM2.bR) are in the kit's DRC deck with the specification's widths, runs and
   spaces, and that deck runs with the recommended rules on, so the project does
@@ -155,6 +159,9 @@ Not checked:
   schematic.
 - The crossings are not run in CI. `make crossings` runs them, and
   doc/crossings.rst records its results.
+- signoff takes the model bench's figures as printed, because it is a command
+  of the project's own. That its figures come from the block simulations of the
+  same run rests on nerveband/model_bench.py and its tests, not on signoff.
 - The model's long records (THD on a drifting offset and a 20 s noise record)
   are not run in CI. `make thd` and `make noise-record` run them, and
   doc/model_records.rst records their results.
