@@ -293,7 +293,7 @@ layout was drawn.
      - low
      - A C2 unit typed 5.9 um wide in place of 52.9 um keeps a ninth of its
        area and moves f_high to 7.5 kHz at fast, which spec:f_high catches.
-       The model's own circuit fault comes with the model.
+       The model's f_high moves with it, since both read the same netlist.
      - tests/faults/c2_dropped_digit.patch, a [[fault]] of
-       signoff/channel.toml, and the fault-model entry of signoff/pending
-       until the model is built.
+       signoff/channel.toml, caught in every signoff run since commit
+       99e8483.

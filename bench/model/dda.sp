@@ -11,6 +11,7 @@ xbias1 vdd vss iref1 vbp1 vbpc1 bias
 vq1 q1 vss {vsup/2}
 rq1 q1 vcm1 1k
 vin pp vcm1 dc 0 ac 0
+* nn follows pp down, as the servo holds it in the channel, so out stays at vcm
 enn nn vcm1 pp vcm1 -1
 xfol vdd vss vbp1 vbpc1 pp vcm1 fout nn fdrv dda
 vinj fout fdrv dc 0 ac 1
