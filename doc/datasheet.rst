@@ -186,6 +186,13 @@ DDA, and then nerveband/curves.py.
    out and nn through a +50 mV electrode step at 5 ms, and through power-up with
    +50 mV of electrode offset, at tt.
 
+.. figure:: dda_layout.png
+
+   The drawn DDA, 18,560 um2, as layout/dda.py draws it. Each input pair is
+   split over two n-wells on the diagonal of a two-by-two array, with its
+   degeneration legs beside it. The tails and the second-stage load share one
+   n-well, and Cc is one 28 x 28 um cap_cmim.
+
 Model
 -----
 

@@ -77,8 +77,8 @@ The extracted DDA costs CMRR and PSRR from vdd. Both come from capacitance onto
 nn, the servo's 47 pF integrating node (see Layout). The servo's C_s has its
 bottom plates on nn, so the servo's layout must draw a metal4 plate tied to vcm
 under them. The schematic carries that plate's estimated loads. Without it the
-PSRR from vss fell to 38 dB in a design run. What is not met or not built yet is
-listed in `signoff/pending`.
+PSRR from vss fell to 38 dB in a design run. `signoff/pending` lists what is not
+met or not built yet, and it is empty.
 
 ## Model
 
