@@ -198,3 +198,11 @@ Model gain 0.22 dB below the channel's
    against frequency, and measures the feed and the nn pin's own 0.74 pF on the
    DDA block. The model's gain at 1 kHz is 26.15 dB against 26.16 dB, and its
    upper corner lies 0.9% from the channel's.
+
+Noise record low near the upper corner
+   The first noise record stepped the divider's state in the model's time
+   domain by implicit Euler at 5 us, against R2 C2 of 32 us at tt. The record
+   read 0.1 to 0.2 dB under the channel's .noise from 3 to 5 kHz at every
+   corner (-0.18 dB in the 5012 Hz band at tt), because that step loses gain
+   near the corner. The state now steps exactly for its input held at the
+   step's mean, and the same bands read 0.04 to 0.09 dB (doc/model_records.rst).

@@ -8,7 +8,6 @@ from .measure import corners, gain_db_at
 BOLTZMANN = 1.380649e-23
 ELECTRODE_OHM = 10e6
 ELECTRODE_F = 1e-9
-BAND_HZ = (100.0, 5e3)
 SWEEP_HZ = np.logspace(-1, 7, 1601)
 
 

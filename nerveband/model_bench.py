@@ -14,18 +14,16 @@ import numpy as np
 
 from . import model
 from .measure import (MeasurementError, corners, gain_db_at, loop_crossings, output_swing,
-                      servo_transfer, settling_time, tian_loop_gain)
-from .post import BenchError, differential_gain, joined_sweep, plots_of
+                      servo_transfer, settling_time)
+from .post import (SETTLED_V, STEP_AT_S, TONE_HZ, TONE_V, BenchError, differential_gain,
+                   input_density_at, joined_sweep, loop_gain, plots_of)
 from .rawfile import RawFileError, read_raw
 from .spicelog import SimulationError, check_log
 
 BLOCK_DECKS = {"dda": "bench/model/dda.sp", "divider": "bench/model/divider.sp",
                "servo": "bench/model/servo.sp"}
 CHANNEL_DECKS = {"ac": "bench/ac.sp", "noise": "bench/noise.sp"}
-TONE_HZ = 1e3
 STEP_V = 0.05
-STEP_AT_S = 5e-3
-SETTLED_V = 0.010
 
 
 def environment(name):
@@ -53,9 +51,7 @@ def simulate(name, deck):
 
 def fit_dda(plots):
     voltage_run, current_run, gain_run, pin_run = plots_of(plots, "AC Analysis", 4)
-    freq = voltage_run["frequency"].real
-    loop = tian_loop_gain(voltage_run["v(fout)"], voltage_run["i(vinj)"],
-                          current_run["v(fout)"], current_run["i(vinj)"])
+    freq, loop = loop_gain([voltage_run, current_run], "fout", "vinj")
 
     # dominant pole from the sweep's low end, where 1/T = (1 + j f/f_p1)/a0
     inverse = 1 / loop[freq < 10.0]
@@ -173,9 +169,7 @@ def channel_figures(ac_plots, noise_plots):
     gain = differential_gain(sweep)
     f_low, f_high = corners(freq, gain)
     spectrum = plots_of(noise_plots, "Noise Spectral Density Curves", 1)[0]
-    noise_hz = spectrum["frequency"].real
-    density = np.exp(np.interp(math.log(TONE_HZ), np.log(noise_hz),
-                               np.log(spectrum["inoise_spectrum"].real)))
+    density = input_density_at(spectrum, TONE_HZ)
     return {"gain_db": gain_db_at(freq, gain, TONE_HZ), "f_low_hz": f_low, "f_high_hz": f_high,
             "noise_1k_nv_rthz": density * 1e9}
 
@@ -189,7 +183,7 @@ def model_figures(p):
 
     # settling after a 50 mV step of either sign, under the 1 kHz tone, as the step bench
     time = np.arange(0, 60e-3, 5e-6)
-    tone = 100e-6 * np.sin(2 * math.pi * TONE_HZ * time)
+    tone = TONE_V * np.sin(2 * math.pi * TONE_HZ * time)
     settles = []
     for sign in (1, -1):
         step = sign * STEP_V * np.clip((time - STEP_AT_S) / 10e-6, 0, 1)

@@ -121,9 +121,14 @@ def noise():
     figure("dda_noise_uvrms", share_uvrms(spectrum, totals, freq, gain_squared, ".xch.xdda."))
     figure("divider_noise_uvrms", share_uvrms(spectrum, totals, freq, gain_squared, ".xch.xfb."))
     sweep = plots_of(plots, "AC Analysis", 1)[0]
-    density_1k = np.interp(math.log10(TONE_HZ), np.log10(freq), spectrum["inoise_spectrum"])
-    figure("noise_1k_nv_rthz", density_1k * 1e9)
+    figure("noise_1k_nv_rthz", input_density_at(spectrum, TONE_HZ) * 1e9)
     figure("gain_db", gain_db_at(sweep["frequency"].real, differential_gain(sweep), TONE_HZ))
+
+
+def input_density_at(spectrum, f):
+    """Input-referred noise density at f, interpolated linearly in log frequency."""
+    return float(np.interp(math.log10(f), np.log10(spectrum["frequency"].real),
+                           spectrum["inoise_spectrum"].real))
 
 
 def loop_gain(plots, node, probe):

@@ -9,6 +9,7 @@ from scipy import signal
 
 from . import model
 from .measure import MeasurementError, integrated_noise
+from .post import BAND_HZ, TONE_HZ, TONE_V
 from .rawfile import RawFileError, find_plot, read_raw
 from .spicelog import SimulationError, check_log
 
@@ -22,8 +23,6 @@ DRIFT_S = 2.0
 DRIFT_RECORD_S = 2.6
 
 # tone
-TONE_HZ = 1e3
-TONE_V = 100e-6
 HARMONICS = 5
 WINDOW_PERIODS = 20
 DRIFT_ORDER = 3
@@ -43,7 +42,6 @@ NOISE_SEED = 20261224
 NOISE_RECORD_S = 20.0
 NOISE_SETTLE_S = 0.25
 WELCH_SEGMENT = 2 ** 16
-BAND_HZ = (100.0, 5e3)
 BAND_LIMIT_DB = 1.0
 
 
