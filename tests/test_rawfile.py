@@ -1,5 +1,4 @@
 import math
-from pathlib import Path
 
 import numpy as np
 import pytest
@@ -207,9 +206,37 @@ def test_ascii_missing_line_raises(ascii_file, tmp_path):
         read_raw(path)
 
 
-def test_repeated_and_spaced_names_are_kept():
+NOISE_NAMES = (
+    'Title: noise contributions with repeated and spaced names\n'
+    'Date: Wed Dec 23 21:00:00  2026\n'
+    'Plotname: Noise Spectral Density Curves\n'
+    'Flags: real\n'
+    'No. Variables: 4\n'
+    'No. Points: 2\n'
+    'Variables:\n'
+    '\t0\tfrequency\tfrequency grid=3\n'
+    '\t1\tonoise_n.x1.nmos_flicker\tvoltage-density\n'
+    '\t2\tonoise_n.x1.nmos_flicker\tvoltage-density\n'
+    '\t3\tonoise_n.xr.nr1_body 1/f noise\tvoltage-density\n'
+    'Values:\n'
+    ' 0\t1.000000000000000e+02\n'
+    '\t3.000000000000000e-08\n'
+    '\t4.000000000000000e-08\n'
+    '\t1.000000000000000e-09\n'
+    '\n'
+    ' 1\t1.000000000000000e+03\n'
+    '\t3.000000000000000e-09\n'
+    '\t4.000000000000000e-09\n'
+    '\t1.000000000000000e-10\n'
+    '\n'
+)
+
+
+def test_repeated_and_spaced_names_are_kept(tmp_path):
     # written in the layout of ngspice's ascii raw file, as its noiseall output names PSP's two flicker sources
-    plot = read_raw(Path(__file__).parent / "cases" / "noise_names.raw")[0]
+    path = tmp_path / "noise_names.raw"
+    path.write_text(NOISE_NAMES)
+    plot = read_raw(path)[0]
     assert plot.names == ["frequency", "onoise_n.x1.nmos_flicker", "onoise_n.x1.nmos_flicker#2",
                           "onoise_n.xr.nr1_body 1/f noise"]
     assert plot["onoise_n.x1.nmos_flicker#2"][0] == pytest.approx(4e-8)
