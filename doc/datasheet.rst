@@ -262,7 +262,7 @@ Area
    Feedback divider, "18,974", "estimate, sum of devices"
    Bias, "1,243", "estimate, sum of devices"
 
-The estimates are ``python -m nerveband.area netlist/*.spice``: gate and
+The estimates are ``python -m nerveband.area netlist/*.spice`` at commit 99e8483 (2026-12-24): gate and
 diffusion of each MOS, body of each rppd and plate of each cap_cmim, with no
 spacing or wiring. The DDA's own devices sum to 4,896 um2 against its drawn
 18,560 um2. The servo and the divider are mostly MIM plates (30,000 and
