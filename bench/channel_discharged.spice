@@ -1,12 +1,11 @@
 * the same nodes discharged, for a transient with uic, which otherwise starts from the nodesets
-* nodes inside the drawn dda go by their extracted names
 .ic v(xch.vbp)=0 v(xch.vbpc)=0 v(xch.tap)=0
 .ic v(xch.xdda.o1)=0 v(xch.xdda.o1x)=0
-.ic v(xch.xdda.x1_tail_a)=0
-.ic v(xch.xdda.x1_tail_b)=0
-.ic v(xch.xdda.x1_tca)=0
-.ic v(xch.xdda.x1_tcb)=0
-.ic v(xch.xdda.x2_lc)=0
+.ic v(xch.xdda.x1.tail_a)=0
+.ic v(xch.xdda.x1.tail_b)=0
+.ic v(xch.xdda.x1.tca)=0
+.ic v(xch.xdda.x1.tcb)=0
+.ic v(xch.xdda.x2.lc)=0
 .ic v(xch.xservo.tail)=0 v(xch.xservo.tail_s)=0
 .ic v(xch.xservo.dref)=0 v(xch.xservo.dsense)=0 v(xch.xservo.pref)=0 v(xch.xservo.psense)=0 v(xch.xservo.nsink)=0
 .ic v(xch.xservo.keep_ref_1)=0 v(xch.xservo.keep_ref_2)=0 v(xch.xservo.keep_ref_3)=0

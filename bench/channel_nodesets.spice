@@ -3,14 +3,11 @@
 * nodes at 0 V runs away and ngspice falls back to gmin stepping.
 .nodeset v(xch.vbp)={vdd-0.76} v(xch.vbpc)={vdd-1.07} v(xch.tap)={vdd/2}
 .nodeset v(xch.xdda.o1)=0.66 v(xch.xdda.o1x)=1.05
-* nodes inside the drawn dda go by their extracted names, because signoff maps a schematic name
-* only below a cell instanced in the deck itself. A missing node with a {} value stops ngspice, so
-* these lines also keep the channel decks from running on the dda's schematic.
-.nodeset v(xch.xdda.x1_tail_a)={vdd/2+0.69}
-.nodeset v(xch.xdda.x1_tail_b)={vdd/2+0.69}
-.nodeset v(xch.xdda.x1_tca)={vdd-0.26}
-.nodeset v(xch.xdda.x1_tcb)={vdd-0.26}
-.nodeset v(xch.xdda.x2_lc)={vdd-0.26}
+.nodeset v(xch.xdda.x1.tail_a)={vdd/2+0.69}
+.nodeset v(xch.xdda.x1.tail_b)={vdd/2+0.69}
+.nodeset v(xch.xdda.x1.tca)={vdd-0.26}
+.nodeset v(xch.xdda.x1.tcb)={vdd-0.26}
+.nodeset v(xch.xdda.x2.lc)={vdd-0.26}
 .nodeset v(xch.xservo.tail)={vdd/2+0.64} v(xch.xservo.tail_s)={vdd-0.26}
 .nodeset v(xch.xservo.dref)=0.5 v(xch.xservo.dsense)=0.5 v(xch.xservo.pref)={vdd-0.62} v(xch.xservo.psense)={vdd-0.44} v(xch.xservo.nsink)=0.35
 .nodeset v(xch.xservo.keep_ref_1)={vdd-0.015} v(xch.xservo.keep_ref_2)={vdd-0.034} v(xch.xservo.keep_ref_3)={vdd-0.062}

@@ -14,7 +14,7 @@ vq q vss {vsup/2}
 rq q vcm 1k
 
 * reference follower, sets the o1 level for the held stage
-xref vdd vss vbp vbpc vcm vcm ref vcm ref dda
+xref vdd vss vbp vbpc vcm vcm ref vcm ref vcm dda
 cref ref vss 2p
 
 * the stage's own schematic, because the drawn dda is one flat extracted subcircuit without it

@@ -22,11 +22,11 @@ PAD = 0.39
 CUT = 0.19
 GAP = 1.0
 
-PORTS = ["vdd", "vss", "vbp", "vbpc", "pp", "pn", "np", "nn", "out"]
+PORTS = ["vdd", "vss", "vbp", "vbpc", "pp", "pn", "np", "nn", "out", "sh"]
 
-# nn takes the outer spine beside vss. In the channel it is a servo node of about 47 pF, and a few
+# nn takes the outer spine, beside sh. In the channel it is a servo node of about 47 pF, and a few
 # fF from out or np close a positive loop through the dda that flips the loop gain's sign at low frequency.
-SPINES = ["nn", "vss", "pp", "pn", "vdd", "vbp", "vbpc", "np", "out", "o1", "o1x", "spa", "sna", "spb",
+SPINES = ["nn", "sh", "vss", "pp", "pn", "vdd", "vbp", "vbpc", "np", "out", "o1", "o1x", "spa", "sna", "spb",
           "snb", "tail_a", "tail_b"]
 SPINE_X = {net: 0.6 + index * PITCH for index, net in enumerate(SPINES)}
 LEFT = 0.6 + len(SPINES) * PITCH + 2.0
@@ -204,7 +204,7 @@ def pair_row(bottom, suffix, order, gates):
         if net == "shield":
             name = f"shield{index}{suffix}"
             shields.append(name)
-        track(name, "vdd" if net == "shield" else net, bottom + 0.5 + index * PITCH)
+        track(name, "sh" if net == "shield" else net, bottom + 0.5 + index * PITCH)
     y = bottom + 2.2 + (len(gates) - 1) * PITCH
     for index, net in enumerate(["o1", "o1x", "spa", "sna", "spb", "snb"]):
         track(net + suffix, net, y + 0.6 + index * PITCH)
@@ -212,13 +212,7 @@ def pair_row(bottom, suffix, order, gates):
     track(PAIR[order[0]]["tail"] + suffix, PAIR[order[0]]["tail"], y + 11.5)
     track(PAIR[order[1]]["tail"] + suffix, PAIR[order[1]]["tail"], y + 12.3)
 
-    # degeneration legs of the pair in the left well
-    first = PAIR[order[0]]
-    rx = LEFT
-    for index, (_, source, _) in enumerate(first["units"]):
-        resistor(39, rx + index * 2.0, y + 3.0 + index * 3.0, first["tail"] + suffix, source + suffix)
-
-    x = LEFT + 46.0
+    x = LEFT
     for side in order:
         pair = PAIR[side]
         start = x
@@ -230,7 +224,9 @@ def pair_row(bottom, suffix, order, gates):
         tap("ntap1", start, y + 11.0, end - start)
         rect("Metal1", start, y + 11.0, end, y + 12.7)
         pin(pair["tail"] + suffix, start + 0.5)
-        well(start - 0.62, y - 0.62, end + 0.62, y + 12.24)
+        # the feedback pair's well reaches down under its gate tracks, so nn's field poly and necks
+        # see tail_b rather than the substrate
+        well(start - 0.62, bottom if side == "b" else y - 0.62, end + 0.62, y + 12.24)
         if side == "b" and order[0] == "b":
             # spa and sna cross this well to reach the right one, so a Metal2 plate on tail_b
             # screens nn's gates from them
@@ -244,10 +240,11 @@ def pair_row(bottom, suffix, order, gates):
     return y + 12.7
 
 
-# gate tracks from the bottom up. vdd shields keep pp and pn off nn, because a femtofarad from
-# either input carries the common mode into the servo's capacitor. vss would cost the PSRR from vss.
+# gate tracks from the bottom up. sh shields, on vcm in the channel, keep pp and pn off nn, because a
+# femtofarad from either input carries the common mode into the servo's capacitor, and a rail there
+# would refer that rail to the input.
 row_top = pair_row(30.0, "_1", "ab", ["nn", "shield", "pp", "pn", "shield", "np"])
-row_top = pair_row(row_top + 2.0, "_2", "ba", ["shield", "nn", "shield", "pp", "pn", "shield", "np"])
+row_top = pair_row(row_top + 2.1, "_2", "ba", ["shield", "nn", "shield", "pp", "pn", "shield", "np"])
 
 # tails, cascodes and the second-stage load in one vdd well
 
@@ -257,8 +254,10 @@ track("vbpc", "vbpc", bottom + 1.3)
 y = bottom + 3.0
 for index, net in enumerate(["vdd", "tca", "tail_a", "tcb", "tail_b", "lc", "out"]):
     track(net + "_p", net, y + 0.6 + index * PITCH)
+for index, net in enumerate(["spa", "sna", "spb", "snb"]):
+    track(net + "_p", net, y + 6.2 + index * PITCH)
 track("vdd_tap", "vdd", y + 9.5)
-x = LEFT + 46.0
+x = LEFT
 start = x
 for w, l, ng, gate, source, drain in [
         ("32u", "2u", 4, "vbp", "vdd_p", "tca_p"), ("32u", "1u", 4, "vbpc", "tca_p", "tail_a_p"),
@@ -269,6 +268,12 @@ end = x - GAP
 tap("ntap1", start, y + 9.0, end - start)
 pin("vdd_tap", start + 0.5)
 well(start - 0.62, y - 0.62, end + 0.62, y + 10.24)
+
+# degeneration legs, all four together beside the tails
+legs_x = end + 0.62 + 3.0
+for index, (tail, source) in enumerate([("tail_a", "spa"), ("tail_a", "sna"), ("tail_b", "spb"),
+                                         ("tail_b", "snb")]):
+    resistor(39, legs_x + index * 2.0, y + 0.8 + index * 2.2, tail + "_p", source + "_p")
 
 
 # tracks to spines, port labels
@@ -288,8 +293,19 @@ for name, entry in tracks.items():
     else:
         rect("Metal3", min(pins) - PAD / 2, level - PAD / 2, max(pins) + PAD / 2, level + PAD / 2)
 
-# vss runs the whole length of nn's spine, between it and pp
-reach["vss"] = (min(reach["vss"][0], reach["nn"][0]), max(reach["vss"][1], reach["nn"][1]))
+# sh strips on Metal2 under nn's spine and tracks keep the substrate, and so vss, off nn
+low, high = reach["nn"]
+rect("Metal2", SPINE_X["nn"] - 1.0, low - 1.4, SPINE_X["sh"] + PAD / 2, high + 1.4)
+for name, entry in tracks.items():
+    if entry["net"] != "nn" or not entry["pins"]:
+        continue
+    level = entry["y"]
+    holes = [x for pin_x in sorted(entry["pins"]) for x in (pin_x - 0.6, pin_x + 0.6)]
+    edges = [SPINE_X["nn"] - 1.0] + holes + [max(entry["pins"]) + 1.5]
+    # each piece between nn's pins reaches up to the shield track above nn
+    for left, right in zip(edges[::2], edges[1::2]):
+        rect("Metal2", left, level - 0.6, right, level + 1.1)
+        square("Via2", (left + right) / 2, level + PITCH, CUT)
 
 for net, (low, high) in reach.items():
     spine = SPINE_X[net]

@@ -13,7 +13,7 @@ rq1 q1 vcm1 1k
 vin pp vcm1 dc 0 ac 0
 * nn follows pp down, as the servo holds it in the channel, so out stays at vcm
 enn nn vcm1 pp vcm1 -1
-xfol vdd vss vbp1 vbpc1 pp vcm1 fout nn fdrv dda
+xfol vdd vss vbp1 vbpc1 pp vcm1 fout nn fdrv vcm1 dda
 vinj fout fdrv dc 0 ac 1
 iinj vss fout dc 0 ac 0
 cfol fout vss 2p
@@ -25,7 +25,7 @@ xbias2 vdd vss iref2 vbp2 vbpc2 bias
 vq2 q2 vss {vsup/2}
 rq2 q2 vcm2 1k
 vsw sp vcm2 dc 0
-xsw vdd vss vbp2 vbpc2 sp vcm2 tap nnsw sout dda
+xsw vdd vss vbp2 vbpc2 sp vcm2 tap nnsw sout vcm2 dda
 vnnsw nnsw vcm2 dc 0 ac 0
 xfb sout tap vcm2 vss feedback
 csw sout vss 2p
