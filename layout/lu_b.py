@@ -3,7 +3,9 @@ well lies within 20 um of a substrate tie.
 
 Usage: lu_b.py [GDS]   (default build/gds/dda.gds)
 
-Exit status is 0 on a pass, 1 on a fail and 2 when the check cannot run.
+Exit status is 0 on a pass, 1 on a fail and 2 when the check cannot run. A cell
+with substrate ties and no N+ outside a well passes with no distance printed; a
+cell without ties cannot be judged.
 """
 
 import math
@@ -124,10 +126,10 @@ def farthest(nplus, ties, dbu):
 def measure(path):
     layout, top = load_top(path)
     nplus, ties = derive(layout, top)
-    if nplus.is_empty():
-        raise CheckError(f"{path}: no N+ active outside a well in {top.name}")
     if ties.is_empty():
         raise CheckError(f"{path}: no substrate tie in {top.name}")
+    if nplus.is_empty():
+        return None, []
 
     dbu = layout.dbu
     limit = round(LIMIT_UM / dbu)
@@ -146,6 +148,10 @@ def main(argv):
         print("lu_b = fail")
         return 2
 
+    if distance is None:
+        print(f"lu_b: no N+ active outside a well in {path}, so nothing lies beyond a tie")
+        print("lu_b = pass")
+        return 0
     print(f"lu_b_farthest_um = {distance:.3f}")
     if boxes:
         print(f"lu_b: N+ farther than {LIMIT_UM:g} um from every tie, {len(boxes)} area(s):")

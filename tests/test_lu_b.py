@@ -126,7 +126,14 @@ def test_two_top_cells(tmp_path):
 @pytest.mark.parametrize("name, message", [
     ("lu_b_no_tie.txt", "no substrate tie"),
     ("lu_b_tie_in_nwell.txt", "no substrate tie"),
-    ("lu_b_nplus_in_nwell.txt", "no N+ active outside a well"),
 ])
 def test_layouts_without_the_parts(tmp_path, name, message):
     assert_cannot_run(write_case(name, tmp_path), message)
+
+
+def test_no_nplus_outside_a_well_passes_without_a_distance(tmp_path):
+    status, stdout, _ = run_check(write_case("lu_b_nplus_in_nwell.txt", tmp_path))
+    assert status == 0
+    assert verdict(stdout) == "pass"
+    assert "lu_b_farthest_um" not in stdout
+    assert "no N+ active outside a well" in stdout
