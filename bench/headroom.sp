@@ -19,7 +19,7 @@ vn pn vcm dc 0
 vnn nn vcm dc -50m
 
 * dda in the channel configuration, servo tail loaded by out
-xdda vdd vss vbp vbpc pp pn tap nn out dda
+xdda vdd vss vbp vbpc pp pn tap nn out vcm dda
 xfb out tap vcm vss feedback
 cl out vss 2p
 xservo vdd vss vbp vbpc out vcm nn servo
@@ -60,7 +60,10 @@ vcopy_servo_drain copy_servo_drain vss {vsup}
 .nodeset v(vbp)={vdd-0.76} v(vbpc)={vdd-1.07} v(out)={vdd/2} v(tap)={vdd/2}
 .nodeset v(xdda.o1)=0.66 v(xdda.o1x)=1.05
 .nodeset v(xdda.x1.tail_a)={vdd/2+0.74}
-.nodeset v(xdda.x1.tail_b)={vdd/2+0.72}
+* tail_b follows the higher of nn and np, so its nodeset moves with nn. Off by the 100 mV between
+* the sides, it left newton to gmin stepping at the slow process with 3.6 V at 0 C.
+.param nn_offset=-50m
+.nodeset v(xdda.x1.tail_b)={vdd/2+0.72+max(nn_offset,0)}
 .nodeset v(xdda.x1.tca)={vdd-0.26}
 .nodeset v(xdda.x1.tcb)={vdd-0.26}
 .nodeset v(xdda.x2.lc)={vdd-0.26}
@@ -98,10 +101,14 @@ let servo_cascode_mv = vector(2)
 * side 0 has pp at vcm + 50 mV, side 1 has pn there
 foreach side 0 1
   if $side = 0
+    alterparam nn_offset = -50m
+    reset
     alter vp dc = 50m
     alter vn dc = 0
     alter vnn dc = -50m
   else
+    alterparam nn_offset = 50m
+    reset
     alter vp dc = 0
     alter vn dc = 50m
     alter vnn dc = 50m
