@@ -1,0 +1,156 @@
+import os
+
+import klayout.db as kdb
+
+OUTPUT = "build/gds/bias.gds"
+
+layout = kdb.Layout()
+layout.dbu = 0.001
+layout.technology_name = "sg13g2"
+top = layout.create_cell("bias")
+
+LAYERS = {
+    "GatPoly": (5, 0), "Cont": (6, 0), "Metal1": (8, 0), "Via1": (19, 0), "Metal2": (10, 0),
+    "Via2": (29, 0), "Metal3": (30, 0), "Metal3.text": (30, 25), "NWell": (31, 0),
+    "ThickGateOx": (44, 0),
+}
+layer = {name: layout.layer(*number) for name, number in LAYERS.items()}
+
+PAD = 0.39
+CUT = 0.19
+STUB = 1.0
+TOP = 20.0
+
+SEGMENTS = 8
+SEGMENT = 150.0
+SEGMENT_X = 20.0
+SEGMENT_PITCH = 2.0
+
+
+def um(value):
+    return int(round(value * 1000))
+
+
+def rect(name, x1, y1, x2, y2):
+    top.shapes(layer[name]).insert(kdb.Box(um(min(x1, x2)), um(min(y1, y2)),
+                                           um(max(x1, x2)), um(max(y1, y2))))
+
+
+def square(name, x, y, size):
+    rect(name, x - size / 2, y - size / 2, x + size / 2, y + size / 2)
+
+
+def place(pcell, params, x, y, rotation=0):
+    cell = layout.create_cell(pcell, "SG13_dev", params)
+    trans = kdb.Trans(rotation, False, um(x), um(y))
+    top.insert(kdb.CellInstArray(cell.cell_index(), trans))
+
+    def shapes(name):
+        boxes = [shape.bbox().transformed(trans).to_dtype(layout.dbu)
+                 for shape in cell.shapes(layer[name]).each()]
+        return sorted(boxes, key=lambda box: (box.left, box.bottom))
+    return shapes
+
+
+def via1(x, y):
+    square("Metal1", x, y, PAD)
+    square("Via1", x, y, CUT)
+    square("Metal2", x, y, PAD)
+
+
+def stub(net, x, y):
+    """Metal3 port stub from Metal2 at (x, y) up to the top edge."""
+    square("Via2", x, y, CUT)
+    rect("Metal3", x - STUB / 2, y - STUB / 2, x + STUB / 2, TOP)
+    top.shapes(layer["Metal3.text"]).insert(kdb.Text(net, kdb.Trans(um(x), um(TOP - STUB / 2))))
+
+
+def pmos(l, x, y):
+    """Single-finger 8 um pmos with a poly pad and contacts below it; returns
+    the source and drain strips and the gate pad."""
+    shapes = place("pmosHV", {"w": "8u", "l": l, "ng": "1"}, x, y)
+    source, drain = [box for box in shapes("Metal1") if box.height() > 1.0]
+    finger = [box for box in shapes("GatPoly") if box.height() > 1.0][0]
+    rect("GatPoly", finger.left, y - 1.0, finger.right, finger.bottom)
+    count = max(1, int((finger.width() - 0.3) / 0.4))
+    for index in range(count):
+        square("Cont", finger.center().x + (index - (count - 1) / 2) * 0.4, y - 0.8, 0.16)
+    gate = kdb.DBox(finger.left, y - 1.1, finger.right, y - 0.6)
+    rect("Metal1", gate.left, gate.bottom, gate.right, gate.top)
+    return source, drain, gate
+
+
+def resistor(length, x, y):
+    """Horizontal rppd from x, 1 um high from y; returns its left and right heads."""
+    shapes = place("rppd", {"w": "1u", "l": f"{length}u", "b": "0"}, x + length, y, 1)
+    return shapes("Metal1")
+
+
+def tap(kind, x, y, length):
+    """Horizontal ntap1 or ptap1, 1 um high."""
+    place(kind, {"w": "1u", "l": f"{length}u"}, x + length, y, 1)
+
+
+# substrate ties along the bottom edge
+
+tap("ptap1", 1.0, 0.0, SEGMENT_X + SEGMENT - 1.0)
+via1(5.0, 0.5)
+stub("vss", 5.0, 0.5)
+
+# cascode resistor, eight equal segments linked at alternate ends
+
+segments = [resistor(SEGMENT, SEGMENT_X, 3.0 + index * SEGMENT_PITCH) for index in range(SEGMENTS)]
+for lower in range(SEGMENTS - 1):
+    side = 1 - lower % 2
+    head_lower, head_upper = segments[lower][side], segments[lower + 1][side]
+    rect("Metal1", head_lower.left, head_lower.bottom, head_lower.right, head_upper.top)
+vbpc_head = segments[0][0]
+vbp_head = segments[-1][0]
+
+# pin resistor, iref on the left head and vbpc on the right
+
+iref_head, pin_head = resistor(8, 2.0, 3.0)
+via1(iref_head.center().x, iref_head.center().y)
+stub("iref", iref_head.center().x, iref_head.center().y)
+
+# reference pair, xmref on the left and its cascode beside it in one vdd well
+
+device_y = 7.0
+ref_source, ref_drain, ref_gate = pmos("2u", 10.0, device_y)
+cas_source, cas_drain, cas_gate = pmos("1u", 14.0, device_y)
+rect("NWell", 9.38, 5.2, 16.3, 17.74)
+# the pcells' own oxide pieces end 0.08 um apart, so one rectangle covers both
+rect("ThickGateOx", 9.38, 5.5, 16.3, device_y + 8.62)
+
+# ref_s between the pair, above the gates
+rect("Metal1", ref_drain.left, ref_drain.top, ref_drain.right, 15.8)
+rect("Metal1", cas_source.left, cas_source.top, cas_source.right, 15.8)
+rect("Metal1", ref_drain.left, 15.4, cas_source.right, 15.8)
+
+# vdd: xmref's source up into the well tie
+tap("ntap1", 9.9, 16.5, 3.0)
+rect("Metal1", ref_source.left, ref_source.top, ref_source.right, 16.7)
+via1(11.5, 17.0)
+stub("vdd", 11.5, 17.0)
+
+# vbp: xmref's gate, xmrefc's drain and the resistor's top segment
+vbp_x = cas_drain.center().x
+vbp_y = vbp_head.center().y
+via1(ref_gate.center().x, ref_gate.center().y)
+via1(vbp_x, device_y + 0.3)
+rect("Metal2", ref_gate.center().x, ref_gate.center().y - PAD / 2, vbp_x + PAD / 2,
+     ref_gate.center().y + PAD / 2)
+rect("Metal2", vbp_x - PAD / 2, ref_gate.center().y, vbp_x + PAD / 2, vbp_y + PAD / 2)
+rect("Metal2", vbp_x, vbp_y - PAD / 2, vbp_head.center().x, vbp_y + PAD / 2)
+via1(vbp_head.center().x, vbp_y)
+stub("vbp", vbp_x, vbp_y)
+
+# vbpc: the pin resistor, the resistor's bottom segment and xmrefc's gate, on Metal1
+vbpc_y = vbpc_head.center().y
+rect("Metal1", pin_head.left, vbpc_y - 0.2, vbpc_head.right, vbpc_y + 0.2)
+rect("Metal1", cas_gate.center().x - 0.2, vbpc_y - 0.2, cas_gate.center().x + 0.2, cas_gate.top)
+via1(17.8, vbpc_y)
+stub("vbpc", 17.8, vbpc_y)
+
+os.makedirs(os.path.dirname(OUTPUT), exist_ok=True)
+layout.write(OUTPUT)
