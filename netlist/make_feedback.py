@@ -11,18 +11,17 @@ def netlist():
     lines = ["* feedback divider, 1/beta = 1 + r2/r1 = 20, upper corner from r2 c2",
              "* typed out by make_feedback.py, edit that and run it again", "",
              ".subckt feedback out tap vcm vss", "",
-             "* r2, nineteen units matched to r1, so the gain ratio holds whatever the sheet resistance"]
+             "* r2, nineteen units matched to r1, so the gain ratio holds whatever the sheet resistance",
+             "* every body lies in one n-well on vcm, which keeps their 1.1 pF off vss"]
     nodes = ["out"] + [f"r2_{index}" for index in range(1, UNITS)] + ["tap"]
     for index in range(UNITS):
         note = "  ; 100 kohm unit, 385 squares" if index == 0 else ""
-        lines.append(f"xr2_{index + 1} {nodes[index]} {nodes[index + 1]} vss {UNIT}{note}")
-    lines += ["", "* r1, one unit to vcm", f"xr1 tap vcm vss {UNIT}", "",
+        lines.append(f"xr2_{index + 1} {nodes[index]} {nodes[index + 1]} vcm {UNIT}{note}")
+    lines += ["", "* r1, one unit to vcm", f"xr1 tap vcm vcm {UNIT}", "",
               "* c2, four 4.2 pF units across r2, 1.9 mohm x 16.8 pF = 32 us for f_p near 5 kHz",
               "* top plates on tap, bottom plates on out where their substrate capacitance is driven"]
     lines += [f"xc2_{index + 1} tap out {C2_UNIT}" for index in range(C2_UNITS)]
-    lines += ["", "* bottom-plate and wire loads, estimated until extracted",
-              "xcbp out vss cparasitic c=190f  ; 11,190 um2 of metal5 plate at about 17 af/um2",
-              "xcwt tap vss cparasitic c=15f", "", ".ends feedback"]
+    lines += ["", "* vss reaches only the substrate tie in the layout", "", ".ends feedback"]
     return "\n".join(lines) + "\n"
 
 
