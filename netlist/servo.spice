@@ -7,8 +7,8 @@ xmtail tail_s vbp vdd vdd sg13_hv_pmos w=1u l=2u ng=1 as=0.34p ad=0.34p ps=2.68u
 xmtailc tail vbpc tail_s vdd sg13_hv_pmos w=1u l=1u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u  ; cascode matched to the bias branch
 
 * input pair in its own well on tail
-xmref dref vcm tail tail sg13_hv_pmos w=20u l=10u ng=4 as=5.3p ad=3.8p ps=32.1u pd=21.5u  ; moderate inversion, i/gm about 50 mV for about 130 pA of output range
-xmsense dsense out tail tail sg13_hv_pmos w=20u l=10u ng=4 as=5.3p ad=3.8p ps=32.1u pd=21.5u  ; matches xmref
+xmref dref vcm tail tail sg13_hv_pmos w=20u l=10u ng=4 as=6.8p ad=3.8p ps=42.7u pd=21.5u  ; moderate inversion, i/gm about 50 mV for about 130 pA of output range
+xmsense dsense out tail tail sg13_hv_pmos w=20u l=10u ng=4 as=6.8p ad=3.8p ps=42.7u pd=21.5u  ; matches xmref
 
 * keep-alive, about 6 nA into each diode
 * an idle side would otherwise fall to fA when out sits at a rail, and its mirror chain then stalls the operating point at 0 C
@@ -22,8 +22,8 @@ xmkeepsense_3 keep_sense_3 vbp keep_sense_2 vdd sg13_hv_pmos w=1u l=10u ng=1 as=
 xmkeepsense_4 dsense vbp keep_sense_3 vdd sg13_hv_pmos w=1u l=10u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 
 * pair loads
-xmdref dref dref vss vss sg13_hv_nmos w=32u l=10u ng=32 as=6.38p ad=6.08p ps=46.8u pd=44.2u  ; 1u/10u fingers, the unit of every ratio below
-xmdsense dsense dsense vss vss sg13_hv_nmos w=32u l=10u ng=32 as=6.38p ad=6.08p ps=46.8u pd=44.2u  ; matches xmdref
+xmdref dref dref vss vss sg13_hv_nmos w=32u l=10u ng=32 as=7.28p ad=6.08p ps=54.6u pd=44.2u  ; 1u/10u fingers, the unit of every ratio below
+xmdsense dsense dsense vss vss sg13_hv_nmos w=32u l=10u ng=32 as=7.28p ad=6.08p ps=54.6u pd=44.2u  ; matches xmdref
 
 * source path, 1:80 then 1:14
 * five two-finger devices in series against 32 in parallel give 1:80 with no internal node at pA
@@ -32,18 +32,18 @@ xmdivsense_2 divsense_2 dsense divsense_1 vss sg13_hv_nmos w=2u l=10u ng=2 as=0.
 xmdivsense_3 divsense_3 dsense divsense_2 vss sg13_hv_nmos w=2u l=10u ng=2 as=0.68p ad=0.38p ps=5.36u pd=2.76u
 xmdivsense_4 divsense_4 dsense divsense_3 vss sg13_hv_nmos w=2u l=10u ng=2 as=0.68p ad=0.38p ps=5.36u pd=2.76u
 xmdivsense_5 psense dsense divsense_4 vss sg13_hv_nmos w=2u l=10u ng=2 as=0.68p ad=0.38p ps=5.36u pd=2.76u
-xmpsense psense psense vdd vdd sg13_hv_pmos w=28u l=10u ng=28 as=5.62p ad=5.32p ps=41.2u pd=38.6u  ; about 1 nA
+xmpsense psense psense vdd vdd sg13_hv_pmos w=28u l=10u ng=28 as=5.92p ad=5.32p ps=43.8u pd=38.6u  ; about 1 nA
 xmsource nn psense vdd vdd sg13_hv_pmos w=2u l=10u ng=2 as=0.68p ad=0.38p ps=5.36u pd=2.76u  ; two fingers keep the psense pole near 9 kHz
 
 * sink path, folded at full current, then the same 1:80 and 1:14
-xmcopy pref dref vss vss sg13_hv_nmos w=31u l=10u ng=31 as=6.04p ad=6.04p ps=44.1u pd=44.1u  ; 31 fingers against 32 cancel its channel-length modulation at about 2.7 V of drain
-xmpref pref pref vdd vdd sg13_hv_pmos w=32u l=10u ng=32 as=6.38p ad=6.08p ps=46.8u pd=44.2u  ; 32 fingers against the stack below, as xmdsense
+xmcopy pref dref vss vss sg13_hv_nmos w=31u l=10u ng=31 as=6.94p ad=6.04p ps=51.9u pd=44.1u  ; 31 fingers against 32 cancel its channel-length modulation at about 2.7 V of drain
+xmpref pref pref vdd vdd sg13_hv_pmos w=32u l=10u ng=32 as=6.98p ad=6.08p ps=52u pd=44.2u  ; 32 fingers against the stack below, as xmdsense
 xmdivref_1 divref_1 pref vdd vdd sg13_hv_pmos w=2u l=10u ng=2 as=0.68p ad=0.38p ps=5.36u pd=2.76u  ; five in series, as on the source path
 xmdivref_2 divref_2 pref divref_1 vdd sg13_hv_pmos w=2u l=10u ng=2 as=0.68p ad=0.38p ps=5.36u pd=2.76u
 xmdivref_3 divref_3 pref divref_2 vdd sg13_hv_pmos w=2u l=10u ng=2 as=0.68p ad=0.38p ps=5.36u pd=2.76u
 xmdivref_4 divref_4 pref divref_3 vdd sg13_hv_pmos w=2u l=10u ng=2 as=0.68p ad=0.38p ps=5.36u pd=2.76u
 xmdivref_5 nsink pref divref_4 vdd sg13_hv_pmos w=2u l=10u ng=2 as=0.68p ad=0.38p ps=5.36u pd=2.76u
-xmnsink nsink nsink vss vss sg13_hv_nmos w=28u l=10u ng=28 as=5.62p ad=5.32p ps=41.2u pd=38.6u  ; about 1 nA
+xmnsink nsink nsink vss vss sg13_hv_nmos w=28u l=10u ng=28 as=5.62p ad=5.62p ps=41.2u pd=41.2u  ; about 1 nA
 xmsink nn nsink vss vss sg13_hv_nmos w=2u l=10u ng=2 as=0.68p ad=0.38p ps=5.36u pd=2.76u  ; two fingers keep the nsink pole near 9 kHz
 
 * c_s, six 7.5 pF units
@@ -54,17 +54,6 @@ xcs_3 vcm nn cap_cmim w=70.7u l=70.7u
 xcs_4 vcm nn cap_cmim w=70.7u l=70.7u
 xcs_5 vcm nn cap_cmim w=70.7u l=70.7u
 xcs_6 vcm nn cap_cmim w=70.7u l=70.7u
-
-* plate and wire loads, estimated until extracted
-* the bottom plates on nn must sit over a metal4 plate tied to vcm, so that the substrate does not couple into nn
-xcbp nn vcm cparasitic c=2.1p  ; 31,000 um2 of bottom plate, 0.54 um of oxide to the metal4 shield, about 67 af/um2
-xcshield vcm vss cparasitic c=300f  ; metal4 shield about 4.3 um over the substrate, about 9 af/um2
-xcwnn nn vss cparasitic c=50f  ; wire and the shield's edge fringe, which the layout must keep under 50 ff
-xcwtail tail vss cparasitic c=10f
-xcwref dref vss cparasitic c=10f
-xcwsense dsense vss cparasitic c=10f
-xcwpref pref vss cparasitic c=10f
-xcwpsense psense vss cparasitic c=10f
-xcwnsink nsink vss cparasitic c=10f
+* the drawn bottom plates lie over a metal4 plate on vcm; their loads come from the extraction
 
 .ends servo

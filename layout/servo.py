@@ -1,0 +1,455 @@
+import os
+
+import klayout.db as kdb
+
+NETLIST = "netlist/servo.spice"
+OUTPUT = "build/gds/servo.gds"
+
+layout = kdb.Layout()
+layout.dbu = 0.001
+layout.technology_name = "sg13g2"
+top = layout.create_cell("servo")
+
+LAYERS = {
+    "GatPoly": (5, 0), "Cont": (6, 0), "Metal1": (8, 0), "Via1": (19, 0), "Metal2": (10, 0),
+    "Via2": (29, 0), "Metal3": (30, 0), "Metal3.text": (30, 25), "Via3": (49, 0), "Metal4": (50, 0),
+    "Via4": (66, 0), "Metal5": (67, 0), "TopVia1": (125, 0), "TopMetal1": (126, 0),
+    "NWell": (31, 0), "ThickGateOx": (44, 0),
+}
+layer = {name: layout.layer(*number) for name, number in LAYERS.items()}
+
+PITCH = 0.8
+PAD = 0.39
+CUT = 0.19
+GAP = 1.0
+STUB = 1.0
+
+
+def um(value):
+    return int(round(value * 1000))
+
+
+def rect(name, x1, y1, x2, y2):
+    top.shapes(layer[name]).insert(kdb.Box(um(min(x1, x2)), um(min(y1, y2)),
+                                           um(max(x1, x2)), um(max(y1, y2))))
+
+
+def square(name, x, y, size):
+    rect(name, x - size / 2, y - size / 2, x + size / 2, y + size / 2)
+
+
+def place(pcell, params, x, y, rotation=0):
+    cell = layout.create_cell(pcell, "SG13_dev", params)
+    trans = kdb.Trans(rotation, False, um(x), um(y))
+    top.insert(kdb.CellInstArray(cell.cell_index(), trans))
+
+    def shapes(name):
+        boxes = [shape.bbox().transformed(trans).to_dtype(layout.dbu)
+                 for shape in cell.shapes(layer[name]).each()]
+        return sorted(boxes, key=lambda box: (box.left, box.bottom))
+    return shapes
+
+
+# device sizes from the schematic
+
+def microns(text):
+    return float(text.lower().rstrip("u"))
+
+
+def read_devices(path):
+    devices = {}
+    inside = False
+    for line in open(path):
+        words = line.split(";")[0].split()
+        if not words or words[0].startswith("*"):
+            continue
+        if words[0].lower() == ".subckt":
+            inside = words[1] == "servo"
+        elif words[0].lower() == ".ends":
+            inside = False
+        elif inside:
+            nodes = [word for word in words[1:] if "=" not in word]
+            params = dict(word.split("=") for word in words if "=" in word)
+            devices[words[0]] = {"nodes": nodes[:-1], "model": nodes[-1], **params}
+    return devices
+
+
+devices = read_devices(NETLIST)
+
+
+# tracks
+
+tracks = {}
+
+
+def track(name, net, y, width=PAD):
+    tracks[name] = {"net": net, "y": y, "width": width, "pins": []}
+
+
+def pin(name, x, y):
+    """Via stack from a Metal1 point up to a Metal3 track, with a Metal2 stub
+    between the two levels."""
+    level = tracks[name]["y"]
+    square("Via1", x, y, CUT)
+    square("Metal1", x, y, PAD)
+    square("Metal2", x, y, PAD)
+    if abs(y - level) > 1e-6:
+        rect("Metal2", x - PAD / 2, y, x + PAD / 2, level)
+        square("Metal2", x, level, PAD)
+    square("Via2", x, level, CUT)
+    square("Metal3", x, level, PAD)
+    tracks[name]["pins"].append(x)
+
+
+# devices
+
+def mos(device, fingers, x, y, row, flip=False):
+    """One piece of a schematic device: a PCell of some of its fingers, tied by a
+    poly bar and a Metal1 plate on the side of the row's tracks."""
+    entry = devices[device]
+    drain, gate, source, _ = entry["nodes"]
+    width = microns(entry["w"]) / int(entry["ng"]) * fingers
+    kind = "pmosHV" if "pmos" in entry["model"] else "nmosHV"
+    shapes = place(kind, {"w": f"{width:g}u", "l": entry["l"], "ng": str(fingers)}, x, y)
+    strips = [box for box in shapes("Metal1") if box.height() > 0.5]
+    poly = [box for box in shapes("GatPoly") if box.height() > 0.5]
+    assert len(strips) == fingers + 1 and len(poly) == fingers
+    finger_width = width / fingers
+
+    side = 1 if flip else -1
+    edge = y + finger_width if flip else y
+    near, bar, far = edge + side * 0.6, edge + side * 0.8, edge + side * 1.0
+    left, right = poly[0].left, poly[-1].right
+    for finger in poly:
+        rect("GatPoly", finger.left, finger.top if flip else finger.bottom, finger.right, near)
+        centre = finger.center().x
+        count = max(1, int((finger.width() - 0.3) / 0.4))
+        for index in range(count):
+            square("Cont", centre + (index - (count - 1) / 2) * 0.4, bar, 0.16)
+    rect("GatPoly", left, near, right, far)
+    rect("Metal1", left, near, right, edge + side * 1.1)
+    pin(row[gate], poly[0].center().x, bar - side * 0.05)
+
+    nets = []
+    for index, strip in enumerate(strips):
+        net = drain if index % 2 else source
+        nets.append(net)
+        if net in row:
+            pin(row[net], strip.center().x, strip.center().y)
+    top_edge = max(finger.top for finger in poly) - 0.18
+    rect("ThickGateOx", strips[0].left - 0.69, y - 0.62, strips[-1].right + 0.69, top_edge + 0.62)
+    return strips, nets
+
+
+def tap(kind, x, y, length):
+    """Horizontal ntap1 or ptap1, 1 um high."""
+    place(kind, {"w": "1u", "l": f"{length}u"}, x + length, y, 1)
+
+
+def well(x1, y1, x2, y2):
+    rect("NWell", x1, y1, x2, y2)
+
+
+def via_array(name, x1, y1, x2, y2, size, space):
+    columns = int((x2 - x1 + space) / (size + space))
+    rows = int((y2 - y1 + space) / (size + space))
+    start_x = (x1 + x2 - (columns - 1) * (size + space)) / 2
+    start_y = (y1 + y2 - (rows - 1) * (size + space)) / 2
+    for column in range(columns):
+        for row in range(rows):
+            square(name, start_x + column * (size + space), start_y + row * (size + space), size)
+
+
+def device_row(bottom, pieces, nets, suffix, flip=False):
+    """A row of device pieces with one Metal3 track for each net in nets, nearest
+    the devices first, all on the side of the gate bars. Adjacent strips on a net
+    with no track are bridged on Metal1. Returns the devices' level, the row's top
+    and the pieces placed."""
+    height = max(microns(devices[name]["w"]) / int(devices[name]["ng"]) for name, _ in pieces if name)
+    extent = 1.6 + (len(nets) - 1) * PITCH
+    if flip:
+        y = bottom + 0.7
+        levels = [y + height + 1.6 + index * PITCH for index in range(len(nets))]
+        row_top = y + height + extent + 0.4
+    else:
+        y = bottom + 0.4 + extent
+        levels = [y - 1.6 - index * PITCH for index in range(len(nets))]
+        row_top = y + height + 0.7
+    row = {}
+    for level, group in zip(levels, nets):
+        for net in group.split("|"):
+            row[net] = f"{net}{suffix}"
+            track(row[net], net, level)
+
+    x = X0
+    placed = []
+    previous = None
+    for name, fingers in pieces:
+        if name is None:
+            x += fingers
+            previous = None
+            continue
+        strips, strip_nets = mos(name, fingers, x, y, row, flip)
+        if previous and previous[1] == strip_nets[0] and strip_nets[0] not in row:
+            last = previous[0]
+            rect("Metal1", last.left, last.bottom, strips[0].right, last.bottom + 0.6)
+        previous = (strips[-1], strip_nets[-1])
+        placed.append({"name": name, "strips": strips})
+        x = strips[-1].right + 0.07 + GAP
+    return y, row_top, placed
+
+
+# floor plan: the c_s array sets the outline, devices sit under its metal4 plate
+
+cs_w, cs_l = microns(devices["xcs_1"]["w"]), microns(devices["xcs_1"]["l"])
+assert all((devices[f"xcs_{index}"]["w"], devices[f"xcs_{index}"]["l"]) == (devices["xcs_1"]["w"], devices["xcs_1"]["l"])
+           for index in range(2, 7))
+MIM_EDGE = 0.6
+PLATE_GAP = 0.6
+OVERHANG = 2.0
+ARRAY_X = 5.0
+ARRAY_Y = OVERHANG
+PITCH_X = cs_w + 2 * MIM_EDGE + PLATE_GAP
+PITCH_Y = cs_l + 2 * MIM_EDGE + PLATE_GAP
+WIDTH = ARRAY_X + 3 * PITCH_X - PLATE_GAP + OVERHANG
+HEIGHT = ARRAY_Y + 2 * PITCH_Y - PLATE_GAP + OVERHANG
+
+# left spines on metal2: vss below the nn band, vdd, the pmos biases and out above it
+SPINE_X = {"vss": 1.0, "vdd": 1.0, "vbp": 1.8, "vbpc": 2.6, "out": 4.0}
+X0 = 6.0
+# nets that cross the nn band do so on metal2 at the right edge, far from nn
+CROSSING = ["dref", "dsense", "pref", "psense", "nsink"]
+COLUMN_X = {net: WIDTH - 6.0 + index * PITCH for index, net in enumerate(CROSSING)}
+EDGE_ROOM = min(COLUMN_X.values()) - 1.0
+
+
+# rows from the bottom
+
+ties = {"vss": [], "vdd": []}
+rows = {}
+cuts = []
+drawn = {}
+
+
+def tap_row(kind, net, bottom):
+    tap(kind, 0.4, bottom + 0.3, EDGE_ROOM - 0.4)
+    ties[net].append(bottom + 0.8)
+    return bottom + 1.6
+
+
+def cut_row(bottom):
+    # the metal4 plate must be cut into strips under 30 um wide (Slt.c), and slits are
+    # not allowed under a MIM, so each cut runs over a vcm track on metal3
+    cuts.append(bottom + 1.0)
+    return bottom + 2.0
+
+
+def add_row(name, bottom, pieces, nets, flip=False):
+    y, row_top, placed = device_row(bottom, pieces, nets, "_" + name, flip)
+    rows[name] = {"y": y, "placed": placed}
+    for device, fingers in pieces:
+        if device:
+            drawn[device] = drawn.get(device, 0) + fingers
+    return row_top
+
+
+# nmos between substrate ties
+
+y = tap_row("ptap1", "vss", 0.0)
+y = add_row("n1", y, [("xmdref", 8), ("xmdsense", 8)], ["dref", "dsense", "vss"])
+y = add_row("n2", y, [("xmdsense", 8), ("xmdref", 8)], ["dref", "dsense", "vss"])
+y = add_row("n3", y, [("xmdref", 8), ("xmdsense", 8)], ["dref", "dsense", "vss"])
+y = tap_row("ptap1", "vss", y)
+y = add_row("n4", y, [("xmdsense", 8)] + [(f"xmdivsense_{index}", 2) for index in range(1, 6)],
+            ["dsense", "vss", "divsense_1|divsense_3", "divsense_2|divsense_4", "psense"])
+y = cut_row(y)
+y = add_row("n5", y, [("xmdref", 8), ("xmcopy", 8)], ["dref", "vss", "pref"])
+y = add_row("n6", y, [("xmcopy", 8), ("xmcopy", 8)], ["dref", "vss", "pref"])
+y = tap_row("ptap1", "vss", y)
+y = add_row("n7", y, [("xmcopy", 7), ("xmnsink", 11)], ["dref", "vss", "pref", "nsink"])
+y = add_row("n8", y, [("xmsink", 2), ("xmnsink", 17)], ["nsink", "vss"])
+
+# nn between vcm tracks, over a vcm strip on metal2
+band = y + 0.8
+track("vcm_low", "vcm", band, STUB)
+track("nn", "nn", band + 1.6, STUB)
+track("vcm_high", "vcm", band + 3.2, STUB)
+y = cut_row(band + 3.9)
+
+# pmos in one vdd well
+pmos_bottom = y
+y = add_row("p1", y, [("xmsource", 2), ("xmpsense", 14)], ["psense", "vdd"], flip=True)
+y = add_row("p2", y, [("xmpsense", 14)], ["psense", "vdd"])
+y = tap_row("ntap1", "vdd", y)
+y = add_row("p3", y, [("xmpref", 8)] + [(f"xmdivref_{index}", 2) for index in range(1, 6)],
+            ["pref", "vdd", "divref_1|divref_3", "divref_2|divref_4", "nsink"])
+y = add_row("p4", y, [("xmpref", 12)], ["pref", "vdd"])
+y = add_row("p5", y, [("xmpref", 12)], ["pref", "vdd"])
+y = tap_row("ntap1", "vdd", y)
+well(0.0, pmos_bottom, EDGE_ROOM + 0.5, y + 0.2)
+y = cut_row(y + 0.2)
+
+# the drains of xmsink and xmsource, the only devices on nn, face the band from either side
+for row in ("n8", "p1"):
+    drain = rows[row]["placed"][0]["strips"][1]
+    pin("nn", drain.center().x, drain.center().y)
+band_end = max(tracks["nn"]["pins"]) + 2.0
+
+port_y = {}
+for net in ("vdd", "vbp", "vbpc", "out"):
+    port_y[net] = y + 0.8
+    y += 1.6
+y += 0.4
+
+# input pair ABBA in its own well on tail, keepers and the tail source beside it in a vdd well
+pair = [("xmref", 2), ("xmsense", 2), ("xmsense", 2), ("xmref", 2)]
+keepers = [(f"xmkeep{side}_{index}", 1) for side in ("ref", "sense") for index in range(1, 5)]
+y = add_row("pair", y, pair + [(None, 3.2)] + keepers + [("xmtail", 1), ("xmtailc", 1)],
+            ["tail", "dref", "dsense", "vdd", "vbp", "vbpc", "vcm", "out"])
+placed = rows["pair"]["placed"]
+pair_y = rows["pair"]["y"]
+tap_y = pair_y + microns(devices["xmref"]["w"]) / int(devices["xmref"]["ng"]) + 1.0
+for first, last, net in ((placed[0], placed[3], "tail"), (placed[4], placed[-1], "vdd")):
+    x1, x2 = first["strips"][0].left - 0.07, last["strips"][-1].right + 0.07
+    tap("ntap1", x1, tap_y, x2 - x1)
+    pin(f"{net}_pair", x1 - 0.6, tap_y + 0.5)
+    rect("Metal1", x1 - 0.8, tap_y + 0.1, x1 + 0.5, tap_y + 0.9)
+    well(x1 - 0.62, pair_y - 0.62, x2 + 0.62, tap_y + 1.24)
+y = cut_row(tap_y + 1.8)
+while HEIGHT - cuts[-1] > 29.0:
+    cuts.append(min(cuts[-1] + 29.0, HEIGHT - 15.0))
+assert drawn == {name: int(entry["ng"]) for name, entry in devices.items() if "ng" in entry}
+assert cuts[0] < 29.5 and all(upper - lower < 30.6 for lower, upper in zip(cuts, cuts[1:]))
+
+
+# tracks, left spines and the crossing column
+
+reach = {}
+
+
+def spine(net, x, level):
+    square("Via2", x, level, CUT)
+    square("Metal2", x, level, PAD)
+    low, high = reach.get((net, x), (level, level))
+    reach[(net, x)] = (min(low, level), max(high, level))
+
+
+for name, entry in tracks.items():
+    net, level, pins = entry["net"], entry["y"], list(entry["pins"])
+    if net in SPINE_X:
+        pins.append(SPINE_X[net])
+        spine(net, SPINE_X[net], level)
+    if net in COLUMN_X:
+        pins.append(COLUMN_X[net])
+        spine(net, COLUMN_X[net], level)
+    if name in ("vcm_low", "nn", "vcm_high"):
+        pins.append(0.0)
+    if name in ("vcm_low", "vcm_high"):
+        pins.append(band_end)
+    if pins:
+        rect("Metal3", max(min(pins) - PAD / 2, 0.0), level - entry["width"] / 2,
+             max(pins) + PAD / 2, level + entry["width"] / 2)
+
+port_y["vss"] = ties["vss"][0]
+for net, level in port_y.items():
+    rect("Metal3", 0.0, level - STUB / 2, SPINE_X[net] + PAD / 2, level + STUB / 2)
+    spine(net, SPINE_X[net], level)
+for net, levels in ties.items():
+    for level in levels:
+        square("Via1", SPINE_X[net], level, CUT)
+        low, high = reach[(net, SPINE_X[net])]
+        reach[(net, SPINE_X[net])] = (min(low, level), max(high, level))
+for (net, x), (low, high) in reach.items():
+    rect("Metal2", x - PAD / 2, low - PAD / 2, x + PAD / 2, high + PAD / 2)
+
+nn_end = min(tracks["nn"]["pins"]) - 0.8
+low, high = tracks["vcm_low"]["y"], tracks["vcm_high"]["y"]
+rect("Metal2", 0.0, low - STUB / 2, nn_end, high + STUB / 2)
+for x in (7.0, nn_end - 0.5):
+    for level in (low, high):
+        square("Via2", x, level, CUT)
+
+
+# c_s: top plates (TopMetal1) on vcm, bottom plates (Metal5) on nn over the metal4 plate on vcm
+
+units = []
+for row in range(2):
+    for column in range(3):
+        x = ARRAY_X + MIM_EDGE + column * PITCH_X
+        y = ARRAY_Y + MIM_EDGE + row * PITCH_Y
+        place("cmim", {"w": f"{cs_w:g}u", "l": f"{cs_l:g}u"}, x, y)
+        units.append((x, y, column, row))
+
+STRAP = 4.0
+for x, y, column, row in units:
+    if column < 2:
+        middle = y + cs_l / 2
+        rect("Metal5", x + cs_w, middle - STRAP / 2, x + PITCH_X, middle + STRAP / 2)
+        rect("TopMetal1", x + cs_w - 1.0, middle - cs_l / 4 - STRAP / 2, x + PITCH_X + 1.0,
+             middle - cs_l / 4 + STRAP / 2)
+    if row < 1:
+        middle = x + cs_w / 2
+        rect("Metal5", middle - STRAP / 2, y + cs_l, middle + STRAP / 2, y + PITCH_Y)
+        rect("TopMetal1", middle - cs_w / 4 - STRAP / 2, y + cs_l - 1.0, middle - cs_w / 4 + STRAP / 2,
+             y + PITCH_Y + 1.0)
+
+# nn leaves the lower left bottom plate through a hole in the metal4 plate
+level = tracks["nn"]["y"]
+tab = (ARRAY_X - 2.6, level - 1.2, ARRAY_X + 1.0, level + 1.2)
+rect("Metal5", *tab)
+island = (tab[0] + 0.2, level - 0.9, ARRAY_X - 0.2, level + 0.9)
+rect("Metal4", *island)
+via_array("Via4", *island, 0.19, 0.29)
+via_array("Via3", island[0], level - 0.3, island[2], level + 0.3, 0.19, 0.22)
+hole = kdb.Box(um(island[0] - 0.8), um(island[1] - 0.8), um(island[2] + 0.8), um(island[3] + 0.8))
+
+# Magic leaves about 13 aF/um of a bottom plate's outer edge on the substrate even over the metal4
+# plate, 16 fF around the array, so a vcm ring on metal5 takes that fringe
+nn_plates = kdb.Region(kdb.Box(um(ARRAY_X), um(ARRAY_Y), um(WIDTH - OVERHANG), um(HEIGHT - OVERHANG)))
+nn_plates += kdb.Region(kdb.Box(*[um(value) for value in tab]))
+nn_plates.merge()
+ring = nn_plates.sized(um(1.6)) - nn_plates.sized(um(0.6))
+top.shapes(layer["Metal5"]).insert(ring)
+inner, outer = ARRAY_X - 1.1, WIDTH - OVERHANG + 1.1
+lower, upper = ARRAY_Y - 1.1, HEIGHT - OVERHANG + 1.1
+for index in range(int((upper - lower) / 12.0)):
+    y = lower + 6.0 + index * 12.0
+    if all(abs(y - cut) > 3.0 for cut in cuts) and abs(y - level) > 6.0:
+        via_array("Via4", inner - 0.3, y - 1.5, inner + 0.3, y + 1.5, 0.19, 0.29)
+        via_array("Via4", outer - 0.3, y - 1.5, outer + 0.3, y + 1.5, 0.19, 0.29)
+for index in range(int((outer - inner) / 12.0)):
+    x = inner + 6.0 + index * 12.0
+    via_array("Via4", x - 1.5, lower - 0.3, x + 1.5, lower + 0.3, 0.19, 0.29)
+    via_array("Via4", x - 1.5, upper - 0.3, x + 1.5, upper + 0.3, 0.19, 0.29)
+
+# top plates down to the ring beside the upper left unit
+x, y = units[3][:2]
+middle = y + cs_l / 2
+rect("TopMetal1", inner - 0.9, middle - 2.0, x + 1.0, middle + 2.0)
+via_array("TopVia1", inner - 0.25, middle - 1.3, inner + 0.25, middle + 1.3, 0.42, 0.42)
+
+plate = kdb.Region(kdb.Box(0, 0, um(WIDTH), um(HEIGHT))) - kdb.Region(hole)
+for cut in cuts:
+    plate -= kdb.Region(kdb.Box(0, um(cut - 0.4), um(WIDTH), um(cut + 0.4)))
+    rect("Metal3", 0.0, cut - 0.8, WIDTH, cut + 0.8)
+    for index in range(int(WIDTH / 10.0)):
+        for side in (-0.6, 0.6):
+            square("Via3", 5.0 + index * 10.0, cut + side, CUT)
+top.shapes(layer["Metal4"]).insert(plate)
+
+for name, entry in tracks.items():
+    if entry["net"] == "vcm":
+        start, stop = (7.0, band_end) if name != "vcm_pair" else (min(entry["pins"]), max(entry["pins"]))
+        for x in (start, (start + stop) / 2, stop):
+            square("Via3", x, entry["y"], CUT)
+            square("Metal3", x, entry["y"], PAD)
+
+
+# port labels at the left edge
+
+port_y.update({"vcm": tracks["vcm_low"]["y"], "nn": tracks["nn"]["y"]})
+for net, level in port_y.items():
+    top.shapes(layer["Metal3.text"]).insert(kdb.Text(net, kdb.Trans(um(0.5), um(level))))
+
+os.makedirs(os.path.dirname(OUTPUT), exist_ok=True)
+layout.write(OUTPUT)
