@@ -6,8 +6,10 @@ LOCKED := $(wildcard signoff/*.limits.toml)
 RUNS := $(filter-out $(LOCKED),$(CONFIGS))
 CHANNEL_BENCHES := ac noise stability offset power cmrr psrr step startup
 BLOCK_BENCHES := bias first_stage dda_open_loop headroom servo_dc servo_sign
+CELLS := dda bias feedback servo channel
+JOBS := $(shell nproc)
 
-.PHONY: setup tt blocks crossings curves thd noise-record test pytest layout lu-b signoff release pending
+.PHONY: setup tt blocks crossings curves thd noise-record test pytest layout lu-b coupling signoff release pending
 
 # a venv of its own, because an externally managed python refuses pip
 setup: $(VENV)/.installed
@@ -17,18 +19,12 @@ $(VENV)/.installed: requirements.txt
 	$(PYTHON) -m pip install --quiet --disable-pip-version-check -r requirements.txt
 	touch $@
 
-# channel benches at the typical corner, one table
-tt: setup
-	@for bench in $(CHANNEL_BENCHES); do \
-	  out=$$(signoff sim signoff/channel.toml $$bench --corner tt) || { echo "$$out"; exit 1; }; \
-	  echo "$$out" | sed -n 1p; \
-	done
+# channel benches at the typical corner, one line each
+tt: setup layout
+	signoff sim signoff/channel.toml $(CHANNEL_BENCHES) --corner tt --samples 0 -j $(JOBS) --out build/tt
 
-blocks: setup
-	@for corner in tt slow fast; do for bench in $(BLOCK_BENCHES); do \
-	  out=$$(signoff sim signoff/channel.toml $$bench --corner $$corner) || { echo "$$out"; exit 1; }; \
-	  echo "$$out" | sed -n 1p; \
-	done; done
+blocks: setup layout
+	signoff sim signoff/channel.toml $(BLOCK_BENCHES) --corner tt,slow,fast -j $(JOBS) --out build/blocks
 
 # every row and block bench at the crossings that ci does not run, failures kept in the logs
 # step and startup run again as block benches for their settling figures
@@ -74,9 +70,14 @@ noise-record: setup layout
 pytest: setup
 	$(PYTHON) -m pytest -q tests
 
-# the specification's LU.b on the drawn DDA
+# the specification's LU.b on every drawn cell and the tile
 lu-b: setup layout
-	$(PYTHON) layout/lu_b.py build/gds/dda.gds
+	@for cell in $(CELLS); do echo "== lu_b $$cell"; $(PYTHON) layout/lu_b.py build/gds/$$cell.gds || exit 1; done
+
+# capacitance between the tile's nets against their budgets
+coupling: setup layout
+	signoff extract signoff/tile.toml channel
+	$(PYTHON) -m nerveband.coupling build/extracted/channel.spice
 
 signoff: layout
 	@for config in $(RUNS); do \
@@ -95,9 +96,10 @@ pending:
 	@echo "== signoff/pending"
 	@cat signoff/pending
 
-test: setup pytest lu-b blocks signoff pending
+test: setup pytest lu-b blocks signoff coupling pending
 
 KLAYOUT := KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz
 
+# the tile reads the leaves' gds, so it comes last
 layout:
-	$(KLAYOUT) -r layout/dda.py
+	@for cell in $(CELLS); do $(KLAYOUT) -r layout/$$cell.py || exit 1; done

@@ -18,12 +18,14 @@ matplotlib.use("Agg")
 import matplotlib.pyplot as plt
 import numpy as np
 
+from .blocks import noise_groups
+from .coupling import NetlistError
 from .post import BenchError, device_totals, differential_gain, plots_of
 from .rawfile import RawFileError
 from .spicelog import open_run
 
 LIMITS = Path("signoff/channel.limits.toml")
-GDS = Path("build/gds/dda.gds")
+LAYOUTS = {"dda_layout.png": "dda", "tile_layout.png": "channel"}
 DOC = Path("doc")
 SCRIPT = "nerveband/curves.py"
 SIZE_IN = (8, 5)
@@ -31,12 +33,7 @@ DPI = 100
 LAYOUT_WIDTH = 1000
 AC_CORNERS = ("tt", "slow", "fast")
 LOG_START_MS = 1e-3
-NOISE_SHARES = {
-    "DDA": (".xch.xdda.",),
-    "servo": (".xch.xservo.",),
-    "feedback divider": (".xch.xfb.",),
-    "electrodes": (".xep.", ".xen."),
-}
+NOISE_SHARES = {"DDA": "dda", "servo": "servo", "feedback divider": "divider", "electrodes": "electrodes"}
 
 
 class CurveError(RuntimeError):
@@ -118,13 +115,13 @@ def draw_ac(rundir):
     return figure, "ac bench of signoff/channel.toml at tt, slow and fast", folders
 
 
-def noise_density(spectrum, totals, gain_squared, parts):
-    names = [name for name in totals if any(part in name for part in parts)]
+def noise_density(spectrum, groups, gain_squared, group):
+    names = groups.get(group)
     if not names:
-        raise CurveError(f"no noise contributions under {', '.join(parts)} in the noise plot")
+        raise CurveError(f"no noise contributions of the {group} in the noise plot")
     density = np.sqrt(sum(spectrum[name].real ** 2 for name in names) / gain_squared)
     if not np.all(np.isfinite(density)):
-        raise CurveError(f"the noise under {', '.join(parts)} is not finite")
+        raise CurveError(f"the noise of the {group} is not finite")
     return density
 
 
@@ -134,12 +131,12 @@ def draw_noise(rundir):
     freq = trace(spectrum, "frequency").real
     total = trace(spectrum, "inoise_spectrum").real
     gain_squared = (trace(spectrum, "onoise_spectrum").real / total) ** 2
-    totals = device_totals(spectrum)
+    groups = noise_groups(device_totals(spectrum), folder)
 
     figure, axes = plt.subplots(figsize=SIZE_IN, layout="constrained")
     axes.loglog(freq, total * 1e9, color="black", label="total")
-    for label, parts in NOISE_SHARES.items():
-        axes.loglog(freq, noise_density(spectrum, totals, gain_squared, parts) * 1e9, label=label)
+    for label, group in NOISE_SHARES.items():
+        axes.loglog(freq, noise_density(spectrum, groups, gain_squared, group) * 1e9, label=label)
     axes.set_xlabel("frequency (Hz)")
     axes.set_ylabel("input-referred noise density (nV/rtHz)")
     axes.grid(True, which="both", color="0.9")
@@ -194,18 +191,19 @@ def add_text(path, key, value):
     path.write_bytes(data[:end_of_header] + chunk + data[end_of_header:])
 
 
-def draw_layout(path, commit):
+def draw_layout(path, commit, cell):
     import klayout.db as kdb
     import klayout.lay as klay
 
     if "PDK_ROOT" not in os.environ:
         raise CurveError("PDK_ROOT is not set, so the kit's layer properties cannot be found")
     properties = Path(os.environ["PDK_ROOT"]) / "ihp-sg13g2/libs.tech/klayout/tech/sg13g2.lyp"
-    if not GDS.is_file() or not properties.is_file():
-        raise CurveError(f"{GDS} or {properties} is missing (make layout draws the former)")
+    gds = Path(f"build/gds/{cell}.gds")
+    if not gds.is_file() or not properties.is_file():
+        raise CurveError(f"{gds} or {properties} is missing (make layout draws the former)")
 
     layout = kdb.Layout()
-    layout.read(str(GDS))
+    layout.read(str(gds))
 
     # the PCells' own device labels crowd the picture at this size, so only the pin labels stay
     pins = layout.find_layer(50, 25)
@@ -226,12 +224,12 @@ def draw_layout(path, commit):
 
     box = view.active_cellview().cell.dbbox()
     if box.empty():
-        raise CurveError(f"the top cell of {GDS} is empty")
+        raise CurveError(f"the top cell of {gds} is empty")
     box = box.enlarged(2, 4)
     height = round(LAYOUT_WIDTH * box.height() / box.width())
     view.save_image_with_options(str(path), LAYOUT_WIDTH, height, 0, 1, 0, box, False)
     add_text(path, "Software", f"{SCRIPT}, KLayout {kdb.__version__}")
-    add_text(path, "Source", f"{GDS} drawn by layout/dda.py, commit {commit}")
+    add_text(path, "Source", f"{gds} drawn by layout/{cell}.py, commit {commit}")
 
 
 def main(argv):
@@ -246,8 +244,9 @@ def main(argv):
         pictures = {"ac_corners.png": draw_ac(rundir),
                     "noise_density.png": draw_noise(rundir),
                     "step_startup.png": draw_step_startup(rundir)}
-        draw_layout(DOC / "dda_layout.png", commit)
-    except (CurveError, BenchError, RawFileError) as error:
+        for name, cell in LAYOUTS.items():
+            draw_layout(DOC / name, commit, cell)
+    except (CurveError, BenchError, NetlistError, RawFileError) as error:
         print(f"curves: {error}", file=sys.stderr)
         return 1
     for name, (figure, source, folders) in pictures.items():

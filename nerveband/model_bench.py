@@ -6,6 +6,7 @@ SIGNOFF_TEMP set. Writes model.json, the fitted parameters, into SIGNOFF_DIR.
 import json
 import math
 import os
+import re
 import subprocess
 import sys
 from pathlib import Path
@@ -23,6 +24,9 @@ from .spicelog import SimulationError, check_log
 BLOCK_DECKS = {"dda": "bench/model/dda.sp", "divider": "bench/model/divider.sp",
                "servo": "bench/model/servo.sp"}
 CHANNEL_DECKS = {"ac": "bench/ac.sp", "noise": "bench/noise.sp"}
+CHANNEL_NETLIST = "netlist/channel.spice"
+NODESETS = "bench/channel_nodesets.spice"
+BELOW_CHANNEL = re.compile(r"v\(xch\.([\w.]+)\)")
 STEP_V = 0.05
 
 
@@ -33,10 +37,31 @@ def environment(name):
         raise BenchError(f"{name} is not set") from None
 
 
+def on_tile(text):
+    """A channel deck's text for the tile's flat extraction, which signoff's netlist holds.
+
+    The deck's own copy of channel.spice goes, and its nodesets are inlined with the nets
+    below xch in the extraction's flat names (v(xch.xdda.x1.tail_a) as v(xch.xdda_x1_tail_a)).
+    """
+    lines = []
+    for line in text.splitlines(keepends=True):
+        words = line.split()
+        if words[:2] == [".include", CHANNEL_NETLIST]:
+            continue
+        if words[:2] == [".include", NODESETS]:
+            line = Path(NODESETS).read_text()
+        lines.append(BELOW_CHANNEL.sub(lambda match: "v(xch." + match.group(1).replace(".", "_") + ")",
+                                       line))
+    return "".join(lines)
+
+
 def simulate(name, deck):
     """Plots of one deck, run in SIGNOFF_DIR with signoff's header and cells."""
     folder = Path(environment("SIGNOFF_DIR"))
-    lines = Path(deck).read_text().splitlines(keepends=True)
+    text = Path(deck).read_text()
+    if deck in CHANNEL_DECKS.values():
+        text = on_tile(text)
+    lines = text.splitlines(keepends=True)
     includes = [f".include {environment('SIGNOFF_HEADER')}\n",
                 f".include {environment('SIGNOFF_NETLIST')}\n"]
     (folder / f"{name}.sp").write_text("".join(lines[:1] + includes + lines[1:]))

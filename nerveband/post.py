@@ -13,6 +13,8 @@ import numpy as np
 from .measure import (MeasurementError, corners, gain_db_at, integrated_noise, loop_crossings,
                       output_swing, phase_margin, recovery_time, servo_transfer, settling_time,
                       tian_loop_gain, worst)
+from .blocks import noise_groups
+from .coupling import NetlistError
 from .rawfile import RawFileError, select_plots
 from .spicelog import SimulationError, open_run
 
@@ -29,6 +31,12 @@ MIDBAND_GAIN = 21
 
 class BenchError(RuntimeError):
     pass
+
+
+def run_directory():
+    if "SIGNOFF_DIR" not in os.environ:
+        raise BenchError("SIGNOFF_DIR is not set")
+    return os.environ["SIGNOFF_DIR"]
 
 
 def supply():
@@ -96,11 +104,11 @@ def device_totals(spectrum):
             if not any(name[:cut] in known for cut in range(len(name)) if name[cut] == "_")]
 
 
-def share_uvrms(spectrum, totals, freq, gain_squared, part):
-    """Input-referred rms of the devices whose noise names hold `part`."""
-    names = [name for name in totals if part in name]
+def share_uvrms(spectrum, groups, freq, gain_squared, block):
+    """Input-referred rms of the devices of one block."""
+    names = groups.get(block)
     if not names:
-        raise BenchError(f"no noise contributions under '{part}' in the noise plot")
+        raise BenchError(f"no noise contributions of the {block} in the noise plot")
     density_squared = sum(spectrum[name] ** 2 for name in names)
     return integrated_noise(freq, np.sqrt(density_squared / gain_squared), *BAND_HZ) * 1e6
 
@@ -116,10 +124,9 @@ def noise():
     if not np.allclose(whole, spectrum["onoise_spectrum"] ** 2, rtol=1e-3):
         raise BenchError("the devices' noise does not add up to the total output noise")
     figure("noise_uvrms", integrated_noise(freq, spectrum["inoise_spectrum"], *BAND_HZ) * 1e6)
-    figure("servo_noise_uvrms", share_uvrms(spectrum, totals, freq, gain_squared, ".xch.xservo."))
-    # the drawn dda is one flat subcircuit with renamed devices, so only its whole share is found
-    figure("dda_noise_uvrms", share_uvrms(spectrum, totals, freq, gain_squared, ".xch.xdda."))
-    figure("divider_noise_uvrms", share_uvrms(spectrum, totals, freq, gain_squared, ".xch.xfb."))
+    groups = noise_groups(totals, run_directory())
+    for block in ("servo", "dda", "divider"):
+        figure(f"{block}_noise_uvrms", share_uvrms(spectrum, groups, freq, gain_squared, block))
     sweep = plots_of(plots, "AC Analysis", 1)[0]
     figure("noise_1k_nv_rthz", input_density_at(spectrum, TONE_HZ) * 1e9)
     figure("gain_db", gain_db_at(sweep["frequency"].real, differential_gain(sweep), TONE_HZ))
@@ -311,7 +318,7 @@ def main(argv):
         return 2
     try:
         BENCHES[argv[1]]()
-    except (BenchError, MeasurementError, RawFileError, SimulationError) as error:
+    except (BenchError, MeasurementError, NetlistError, RawFileError, SimulationError) as error:
         print(f"{argv[1]}: {error}", file=sys.stderr)
         return 1
     for name, value in FIGURES:

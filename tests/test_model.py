@@ -143,3 +143,18 @@ def test_divider_fit_of_an_ideal_divider():
     values, _, _, _ = fit_divider([sweep, spectrum])
     assert values["inv_beta"] == pytest.approx(20.0, rel=1e-6)
     assert values["f_p"] == pytest.approx(1 / (2 * math.pi * 1.9e6 * 16.8e-12), rel=1e-6)
+
+
+def test_channel_deck_on_the_tile(monkeypatch, tmp_path):
+    from nerveband import model_bench
+    (tmp_path / "bench").mkdir()
+    (tmp_path / "bench" / "channel_nodesets.spice").write_text(
+        ".nodeset v(xch.vbp)=1 v(xch.xdda.o1)=0.66\n.nodeset v(xch.xdda.x1.tail_a)={vdd/2+0.69}\n")
+    monkeypatch.chdir(tmp_path)
+    deck = ("channel ac\n.include bench/supplies.spice\n.include netlist/channel.spice\n"
+            "xch vdd vss iref vcm inp inn out channel\n.nodeset v(out)={vdd/2} v(xch.nn)={vdd/2}\n"
+            ".include bench/channel_nodesets.spice\n.end\n")
+    assert model_bench.on_tile(deck) == (
+        "channel ac\n.include bench/supplies.spice\n"
+        "xch vdd vss iref vcm inp inn out channel\n.nodeset v(out)={vdd/2} v(xch.nn)={vdd/2}\n"
+        ".nodeset v(xch.vbp)=1 v(xch.xdda_o1)=0.66\n.nodeset v(xch.xdda_x1_tail_a)={vdd/2+0.69}\n.end\n")
