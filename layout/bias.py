@@ -1,20 +1,17 @@
 import os
+import sys
 
 import klayout.db as kdb
 
+# klayout -r does not put the script's own folder on the module path
+sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
+from drawing import Drawing, um  # noqa: E402
+
 OUTPUT = "build/gds/bias.gds"
 
-layout = kdb.Layout()
-layout.dbu = 0.001
-layout.technology_name = "sg13g2"
-top = layout.create_cell("bias")
-
-LAYERS = {
-    "GatPoly": (5, 0), "Cont": (6, 0), "Metal1": (8, 0), "Via1": (19, 0), "Metal2": (10, 0),
-    "Via2": (29, 0), "Metal3": (30, 0), "Metal3.text": (30, 25), "NWell": (31, 0),
-    "ThickGateOx": (44, 0),
-}
-layer = {name: layout.layer(*number) for name, number in LAYERS.items()}
+drawing = Drawing("bias")
+layout, top, layer = drawing.layout, drawing.top, drawing.layer
+rect, square, place = drawing.rect, drawing.square, drawing.place
 
 PAD = 0.39
 CUT = 0.19
@@ -25,31 +22,6 @@ SEGMENTS = 8
 SEGMENT = 150.0
 SEGMENT_X = 20.0
 SEGMENT_PITCH = 2.0
-
-
-def um(value):
-    return int(round(value * 1000))
-
-
-def rect(name, x1, y1, x2, y2):
-    top.shapes(layer[name]).insert(kdb.Box(um(min(x1, x2)), um(min(y1, y2)),
-                                           um(max(x1, x2)), um(max(y1, y2))))
-
-
-def square(name, x, y, size):
-    rect(name, x - size / 2, y - size / 2, x + size / 2, y + size / 2)
-
-
-def place(pcell, params, x, y, rotation=0):
-    cell = layout.create_cell(pcell, "SG13_dev", params)
-    trans = kdb.Trans(rotation, False, um(x), um(y))
-    top.insert(kdb.CellInstArray(cell.cell_index(), trans))
-
-    def shapes(name):
-        boxes = [shape.bbox().transformed(trans).to_dtype(layout.dbu)
-                 for shape in cell.shapes(layer[name]).each()]
-        return sorted(boxes, key=lambda box: (box.left, box.bottom))
-    return shapes
 
 
 def via1(x, y):
@@ -152,5 +124,4 @@ rect("Metal1", cas_gate.center().x - 0.2, vbpc_y - 0.2, cas_gate.center().x + 0.
 via1(17.8, vbpc_y)
 stub("vbpc", 17.8, vbpc_y)
 
-os.makedirs(os.path.dirname(OUTPUT), exist_ok=True)
-layout.write(OUTPUT)
+drawing.write(OUTPUT)

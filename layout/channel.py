@@ -1,34 +1,24 @@
 import os
+import sys
 
 import klayout.db as kdb
 
+# klayout -r does not put the script's own folder on the module path
+sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
+from drawing import Drawing, um  # noqa: E402
+
 OUTPUT = "build/gds/channel.gds"
 
-layout = kdb.Layout()
-layout.dbu = 0.001
-layout.technology_name = "sg13g2"
-top = layout.create_cell("channel")
+drawing = Drawing("channel")
+layout, top, layer = drawing.layout, drawing.top, drawing.layer
+rect = drawing.rect
 
-LAYERS = {
-    "Metal2": (10, 0), "Via2": (29, 0), "Metal3": (30, 0), "Metal3.text": (30, 25), "Via3": (49, 0),
-    "Metal4": (50, 0), "Metal4.text": (50, 25),
-}
-layer = {name: layout.layer(*number) for name, number in LAYERS.items()}
 PORT_TEXT = {"Metal3.text": "Metal3", "Metal4.text": "Metal4"}
 
 PAD = 0.39
 CUT = 0.19
 STRAP = 1.0
 PITCH = 0.8
-
-
-def um(value):
-    return int(round(value * 1000))
-
-
-def rect(name, x1, y1, x2, y2):
-    top.shapes(layer[name]).insert(kdb.Box(um(min(x1, x2)), um(min(y1, y2)),
-                                           um(max(x1, x2)), um(max(y1, y2))))
 
 
 def hline(name, x1, x2, y, width=PAD):
@@ -251,5 +241,4 @@ via(spine_x("np"), tap_level, 3, 4)
 hline("Metal3", spine_x("np"), tap_pin.center().x, tap_level)
 vline("Metal3", tap_pin.center().x, tap_level - PAD / 2, tap_pin.top, tap_pin.width())
 
-os.makedirs(os.path.dirname(OUTPUT), exist_ok=True)
-layout.write(OUTPUT)
+drawing.write(OUTPUT)

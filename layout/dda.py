@@ -1,21 +1,17 @@
 import os
+import sys
 
 import klayout.db as kdb
 
+# klayout -r does not put the script's own folder on the module path
+sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
+from drawing import Drawing, um  # noqa: E402
+
 OUTPUT = "build/gds/dda.gds"
 
-layout = kdb.Layout()
-layout.dbu = 0.001
-layout.technology_name = "sg13g2"
-top = layout.create_cell("dda")
-
-LAYERS = {
-    "GatPoly": (5, 0), "Cont": (6, 0), "Metal1": (8, 0), "Via1": (19, 0), "Metal2": (10, 0),
-    "Via2": (29, 0), "Metal3": (30, 0), "Via3": (49, 0), "Metal4": (50, 0), "Metal4.text": (50, 25),
-    "Via4": (66, 0), "Metal5": (67, 0), "TopVia1": (125, 0), "TopMetal1": (126, 0),
-    "NWell": (31, 0), "ThickGateOx": (44, 0),
-}
-layer = {name: layout.layer(*number) for name, number in LAYERS.items()}
+drawing = Drawing("dda")
+layout, top, layer = drawing.layout, drawing.top, drawing.layer
+rect, square, place = drawing.rect, drawing.square, drawing.place
 
 PITCH = 0.8
 PAD = 0.39
@@ -30,31 +26,6 @@ SPINES = ["nn", "sh", "vss", "pp", "pn", "vdd", "vbp", "vbpc", "np", "out", "o1"
           "snb", "tail_a", "tail_b"]
 SPINE_X = {net: 0.6 + index * PITCH for index, net in enumerate(SPINES)}
 LEFT = 0.6 + len(SPINES) * PITCH + 2.0
-
-
-def um(value):
-    return int(round(value * 1000))
-
-
-def rect(name, x1, y1, x2, y2):
-    top.shapes(layer[name]).insert(kdb.Box(um(min(x1, x2)), um(min(y1, y2)),
-                                           um(max(x1, x2)), um(max(y1, y2))))
-
-
-def square(name, x, y, size):
-    rect(name, x - size / 2, y - size / 2, x + size / 2, y + size / 2)
-
-
-def place(pcell, params, x, y, rotation=0):
-    cell = layout.create_cell(pcell, "SG13_dev", params)
-    trans = kdb.Trans(rotation, False, um(x), um(y))
-    top.insert(kdb.CellInstArray(cell.cell_index(), trans))
-
-    def shapes(name):
-        boxes = [shape.bbox().transformed(trans).to_dtype(layout.dbu)
-                 for shape in cell.shapes(layer[name]).each()]
-        return sorted(boxes, key=lambda box: (box.left, box.bottom))
-    return shapes
 
 
 # tracks
@@ -313,5 +284,4 @@ for net, (low, high) in reach.items():
     if net in PORTS:
         top.shapes(layer["Metal4.text"]).insert(kdb.Text(net, kdb.Trans(um(spine), um(high))))
 
-os.makedirs(os.path.dirname(OUTPUT), exist_ok=True)
-layout.write(OUTPUT)
+drawing.write(OUTPUT)

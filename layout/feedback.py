@@ -1,21 +1,18 @@
 import os
+import sys
 
 import klayout.db as kdb
+
+# klayout -r does not put the script's own folder on the module path
+sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
+from drawing import Drawing, um  # noqa: E402
 
 NETLIST = "netlist/feedback.spice"
 OUTPUT = "build/gds/feedback.gds"
 
-layout = kdb.Layout()
-layout.dbu = 0.001
-layout.technology_name = "sg13g2"
-top = layout.create_cell("feedback")
-
-LAYERS = {
-    "Metal1": (8, 0), "Via1": (19, 0), "Metal2": (10, 0), "Via2": (29, 0), "Metal3": (30, 0),
-    "Metal3.text": (30, 25), "Via3": (49, 0), "Metal4": (50, 0), "Via4": (66, 0), "Metal5": (67, 0),
-    "TopVia1": (125, 0), "TopMetal1": (126, 0), "NWell": (31, 0),
-}
-layer = {name: layout.layer(*number) for name, number in LAYERS.items()}
+drawing = Drawing("feedback")
+layout, top, layer = drawing.layout, drawing.top, drawing.layer
+rect, square, place = drawing.rect, drawing.square, drawing.place
 
 PAD = 0.39
 CUT = 0.19
@@ -35,31 +32,6 @@ C2_MIDDLE_GAP = 6.0
 TAP_Y = 30.75
 
 DUMMY = {"w": "1u", "l": "389u"}
-
-
-def um(value):
-    return int(round(value * 1000))
-
-
-def rect(name, x1, y1, x2, y2):
-    top.shapes(layer[name]).insert(kdb.Box(um(min(x1, x2)), um(min(y1, y2)),
-                                           um(max(x1, x2)), um(max(y1, y2))))
-
-
-def square(name, x, y, size):
-    rect(name, x - size / 2, y - size / 2, x + size / 2, y + size / 2)
-
-
-def place(pcell, params, x, y, rotation=0):
-    cell = layout.create_cell(pcell, "SG13_dev", params)
-    trans = kdb.Trans(rotation, False, um(x), um(y))
-    top.insert(kdb.CellInstArray(cell.cell_index(), trans))
-
-    def shapes(name):
-        boxes = [shape.bbox().transformed(trans).to_dtype(layout.dbu)
-                 for shape in cell.shapes(layer[name]).each()]
-        return sorted(boxes, key=lambda box: (box.left, box.bottom))
-    return shapes
 
 
 def stack(x, y, low, high):
@@ -184,5 +156,4 @@ stub("vcm", TIE_X + 0.5, 2.0)
 stack(0.53, 1.6, 1, 3)
 stub("vss", 0.53, 2.0)
 
-os.makedirs(os.path.dirname(OUTPUT), exist_ok=True)
-layout.write(OUTPUT)
+drawing.write(OUTPUT)
