@@ -32,6 +32,53 @@ period. Settling is the time until the level under the tone stays within 10 mV
 of its final value, the worse sign of a 50 mV step and of power-up with 0 and
 +-50 mV of electrode offset.
 
+Tile
+----
+
+Run of 2026-12-24 at commit 8c322b3, ``make crossings`` (31 minutes on 8 cores).
+Every channel row runs on the tile's flat extraction, and the block benches on
+the leaves' own extractions. Every row was met at every corner, the model's
+upper corner among them, and both planted circuit faults were caught. The last
+line of the signoff run was SIGNOFF PASS, and no run logged gmin stepping. Over
+the twelve corners the stretch rows gave CMRR 87.3 dB (worst of ten mismatch
+samples at tt), PSRR from vdd at least 74.4 dB and PSRR from vss at least
+63.0 dB. The least phase margin is 60.9 deg and the least tail margin 79 mV,
+both at ss_2v7_70c_bcs. The phase margin carries 2.5 pF on out, the next stage
+and the budget of the tile's wiring, where the run at 63c98b2 below carried
+2 pF.
+
+.. csv-table::
+   :header: "Corner", "Gain (dB)", "f_high (kHz)", "f_low (Hz)", "Noise (uVrms)", "PM (deg)", "Drop (dB)", "Recovery (ms)", "Power-up (ms)", "PSRR vss (dB)", "Power (uW)", "Model f_high (%)"
+
+   tt, 26.19, 4.83, 86.6, 7.22, 68.6, 0.024, 1, 1, 63.8, 64.9, 0.92
+   slow, 26.11, 4.05, 83.0, 7.05, 73.7, 0.020, 1, 1, 64.7, 64.8, 0.74
+   fast, 26.26, 5.82, 86.6, 7.61, 61.5, 0.028, 1, 1, 63.0, 64.9, 1.10
+   ss_2v7_0c_bcs, 26.26, 5.96, 101.2, 6.82, 62.2, 0.026, 1, 1, 63.6, 64.8, 1.11
+   ss_2v7_70c_bcs, 26.25, 5.81, 80.3, 7.82, 60.9, 0.025, 1, 1, 64.1, 64.8, 1.04
+   ss_3v6_70c_bcs, 26.25, 5.82, 82.2, 7.83, 61.2, 0.025, 1, 1, 63.3, 64.8, 1.04
+   ff_2v7_70c_bcs, 26.26, 5.81, 84.4, 7.60, 61.2, 0.028, 1, 1, 63.7, 64.9, 1.09
+   ff_2v7_70c_wcs, 26.09, 3.96, 69.3, 7.88, 73.6, 0.022, 1, 1, 64.6, 64.9, 0.79
+   ff_3v6_70c_wcs, 26.09, 3.96, 71.1, 7.89, 73.8, 0.022, 1, 1, 64.0, 64.9, 0.79
+   ss_3v6_0c_wcs, 26.11, 4.05, 84.9, 7.05, 73.9, 0.020, 1, 1, 64.2, 64.8, 0.74
+   tt_2v7_70c, 26.18, 4.75, 74.4, 7.84, 67.7, 0.023, 1, 1, 64.5, 64.9, 0.93
+   tt_3v6_0c, 26.20, 4.87, 96.1, 6.84, 68.8, 0.024, 1, 1, 63.7, 64.9, 0.94
+
+.. csv-table::
+   :header: "Corner", "Tail margin (mV)", "Swing low (V)", "Swing below vdd (V)", "GBW (MHz)", "Follower PM (deg)", "o1x pole (MHz)", "Gm_s (nS)", "Unit current (uA)", "Step settling (ms)", "Power-up settling (ms)"
+
+   tt, 119, 0.10, 0.10, 3.21, 72.9, 3.02, 1.29, 1.022, 22, 26
+   slow, 142, 0.08, 0.10, 3.43, 78.0, 3.16, 1.36, 1.015, 24, 29
+   fast, 88, 0.11, 0.13, 2.95, 65.7, 2.79, 1.16, 1.027, 20, 24
+   ss_2v7_0c_bcs, 99, 0.08, 0.10, 3.46, 66.6, 3.17, 1.36, 1.016, 20, 25
+   ss_2v7_70c_bcs, 79, 0.10, 0.12, 2.82, 65.0, 2.78, 1.08, 1.016, 21, 27
+   ss_3v6_70c_bcs, 81, 0.11, 0.13, 2.85, 65.3, 2.80, 1.10, 1.026, 21, 25
+   ff_2v7_70c_bcs, 87, 0.10, 0.14, 2.92, 65.4, 2.77, 1.13, 1.018, 20, 25
+   ff_2v7_70c_wcs, 130, 0.12, 0.12, 2.80, 77.6, 2.77, 1.13, 1.017, 25, 29
+   ff_3v6_70c_wcs, 132, 0.11, 0.13, 2.84, 77.9, 2.79, 1.16, 1.026, 24, 28
+   ss_3v6_0c_wcs, 145, 0.09, 0.11, 3.48, 78.3, 3.19, 1.39, 1.024, 23, 28
+   tt_2v7_70c, 104, 0.10, 0.12, 2.78, 71.8, 2.77, 1.10, 1.017, 23, 28
+   tt_3v6_0c, 128, 0.09, 0.11, 3.53, 73.2, 3.18, 1.43, 1.025, 21, 25
+
 Extracted DDA
 -------------
 

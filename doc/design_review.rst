@@ -297,3 +297,134 @@ layout was drawn.
      - tests/faults/c2_dropped_digit.patch, a [[fault]] of
        signoff/channel.toml, caught in every signoff run since commit
        99e8483.
+
+Drawn DDA
+---------
+
+The drawn DDA was reviewed once every row was met on its extraction, by reading
+its extracted netlist and running its rows with each block's vss on its own
+source at tt. Each finding below was mended while the rest of the channel was
+drawn. Figures are from ``signoff run signoff/channel.toml`` at commit 8c322b3
+on the tile's extraction unless another run is named.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 28 8 34 25
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix as built
+     - Covered by
+   * - E1
+     - PSRR from vdd fell from 86 dB on the schematic to 59 to 61 dB on the
+       drawn DDA, which had 44.8 fF from nn to vdd in its vdd shield tracks.
+     - medium
+     - The DDA has a port sh, tied to vcm in channel.spice and in the follower
+       decks, and every shield beside nn is on sh. The DDA's nn to vdd is
+       0.002 fF and the tile's 3.1 fF with junctions. PSRR from vdd is 75.3,
+       76.0 and 74.5 dB at tt, slow and fast.
+     - ``psrr``, and ``make coupling`` (nn to vdd).
+   * - E2
+     - PSRR from vss was 54.2 dB at worst. The DDA put 23.4 fF of nn on vss,
+       the divider's rppd bodies 1.1 pF of its nodes, and the servo's estimated
+       50 fF from nn to vss gave 54.7 dB for the whole channel.
+     - medium
+     - nn's spine and gate tracks run over Metal2 strips on sh, and the
+       feedback pair's wells reach under its gate tracks, so the DDA's nn to
+       vss is 6.75 fF. The divider's resistors lie over an n-well on vcm with
+       their bodies on vcm in the schematic and in the extraction. The servo's
+       nn to vss is 1.4 fF. The tile's nn to vss is 8.5 fF with junctions, and
+       PSRR from vss is 63.8, 64.7 and 63.0 dB, against 64.1, 65.1 and 63.1 dB
+       on the schematic, so the DDA's circuit now sets it.
+     - ``psrr``, ``make coupling`` (nn to vss) and the resistors' third
+       terminal in build/extracted/feedback.spice.
+   * - E3
+     - The channel decks named nodes inside the drawn DDA by their extracted
+       names, so they no longer ran on the schematic, and the README's
+       schematic columns came from an older commit with 20 units of R2.
+     - medium
+     - signoff/channel.toml lists the tile beside the leaves, so it maps the
+       decks' schematic names on the tile's extraction. Both columns of the
+       README and the datasheet come from commit 8c322b3.
+     - Every channel bench in CI, and ``signoff sim ... --schematic``.
+   * - E4
+     - ``make tt`` ran nine signoff calls one after another, 2 min 42 s on a
+       clean clone.
+     - low
+     - ``make tt`` and ``make blocks`` are one ``signoff sim`` call each with
+       ``-j`` set to the machine's cores.
+     - ``make tt``.
+   * - E5
+     - The headroom bench logged four gmin-stepping notes at ss, 3.6 V, 0 C.
+     - low
+     - tail_b's nodeset was 80 mV off on the side where nn sits 50 mV above
+       vcm. It now follows nn (doc/failures.rst), and no note is left.
+     - ``headroom`` at that crossing in ``make crossings``.
+   * - E6
+     - The drawn DDA covered 18,560 um2 for 4,896 um2 of devices, with empty
+       regions beside the second stage and above Cc.
+     - low
+     - The degeneration legs moved from the pair rows to one group beside the
+       tails, and the cell is 15,097 um2 (174.5 by 86.5 um). The pairs' common
+       centroid and wells are unchanged.
+     - ``signoff run signoff/dda.toml`` (dda.area_um2).
+
+Drawn channel and modes plan
+----------------------------
+
+The plan for the drawn tile, its coupling budgets and the two modes was
+reviewed before the tile was drawn. D2, D3 and D4 concern the fast-settle and
+power-down modes, which are not built yet. Their rows stand under the benches
+that will cover them.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 28 8 34 25
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix as built
+     - Covered by
+   * - D1
+     - Moving the shields to sh still left 23.4 fF from nn to vss in the DDA,
+       over the 15 fF budget before the servo's wiring.
+     - medium
+     - nn's spine over a strip on sh and the feedback pair's wells under its
+       gate tracks. On the tile nn to vss is 8.5 fF and nn to vdd 3.1 fF,
+       device junctions included. nn to the DDA's o1 is 8.1 fF against its
+       1 fF budget: it lies between the nn-gated fingers and their own drains,
+       and stays listed in signoff/pending.
+     - ``make coupling`` (nerveband/coupling.py, tests/test_coupling.py) and
+       ``psrr``.
+   * - D2
+     - Fast settle by extra output devices moves out's resting level by up to
+       5 mV when it is released, and lowers a mirror pole.
+     - medium
+     - Not built yet: the plan switches a second tail leg into the servo pair,
+       so the output ratios stay.
+     - ``fast_settle`` over the mismatch samples, and the servo loop's margin
+       with fast high.
+   * - D3
+     - A pull-down on pd that draws at most 10 nA would be 360 MOhm, and out
+       held away from vcm draws current through the divider.
+     - medium
+     - Not built yet: a keeper gated by each pin's inverter, out held at vcm.
+     - ``power_down``, the current summed over every pin at 3.6 V and 70 C.
+   * - D4
+     - A 5 mV droop of nn in 100 ms of power-down needs more than the 5 ms
+       wake budget at slow.
+     - medium
+     - Not built yet: a droop budget under 1 mV in 100 ms, and fast held high
+       for the first 2 ms of waking.
+     - ``power_down`` with 100 ms of pd at the fast corner.
+   * - D5
+     - The stability bench breaks the loop between the leaves, so no margin
+       carried the tile's wiring on out.
+     - low
+     - The stability bench loads out with 2.5 pF, the next stage and the
+       0.5 pF budget. The tile's extraction has 49 fF from out to vss,
+       junctions included. The margin is 68.6, 73.7 and 61.5 deg at tt, slow
+       and fast.
+     - ``stability`` and ``make coupling`` (out to vss).

@@ -206,3 +206,63 @@ Noise record low near the upper corner
    corner (-0.18 dB in the 5012 Hz band at tt), because that step loses gain
    near the corner. The state now steps exactly for its input held at the
    step's mean, and the same bands read 0.04 to 0.09 dB (doc/model_records.rst).
+
+Floating shield pieces under nn's tracks
+   When the DDA's shields moved to sh, nn's gate tracks got a Metal2 strip on sh
+   beneath them, with a hole at each of nn's pins. The holes cut the strip into
+   pieces that only the first one joined, and ``signoff extract`` showed two
+   floating Metal2 nets with 3.4 fF each to nn. Each piece now reaches up to the
+   sh track above nn through its own Via2.
+
+nn to vss still 12 fF with the shields on sh
+   With the vdd shields gone, nn to vdd fell from 44.7 fF to 0.002 fF, but nn to
+   vss only from 23.4 fF to 12.2 fF. The remainder was nn's necks and field poly
+   between the feedback pair's devices and their gate tracks, which lay over the
+   substrate. The feedback pair's wells now reach down under their gate tracks,
+   so that part sees tail_b, and the DDA's nn to vss is 6.75 fF.
+
+Gmin stepping in the headroom bench at ss, 3.6 V, 0 C
+   The bench holds nn 50 mV below vcm on one side and 50 mV above it on the
+   other, while tail_b's nodeset stayed at one value. tail_b follows the higher
+   of nn and np, so on the second side the nodeset sat 80 mV from the solution
+   and newton needed gmin stepping, which the log showed as two notes at that
+   crossing (four before the drawn DDA changed). The nodeset now moves with nn
+   through a parameter that the control loop sets before each side's reset, and
+   no gmin stepping is left at that crossing or at tt, slow and fast.
+
+Servo's nn to vss 16 fF over the Metal4 plate
+   Magic leaves about 13 aF/um of each bottom plate's outer edge on the
+   substrate even over the Metal4 plate, and the first servo drawing had 16 fF
+   from nn to vss. A ring of Metal5 on vcm around the bottom plates takes that
+   fringe, and the servo's nn to vss is 1.4 fF. The plate itself is cut into six
+   strips, because the kit's deck wants slits in Metal4 wider than 30 um and
+   forbids them under a MIM. Every cut lies over a Metal3 vcm track that ties
+   the strips together.
+
+iref and vdd shorted in the first tile
+   The bias's ports came down to the gap over the DDA where the via stacks that
+   take the DDA's vdd, vbp and vbpc spines down from the gap stand, and LVS
+   found the ports vdd and iref shorted. The bias now ends 1.5 um left of the
+   vbpc spine.
+
+Metal3 notches beside the DDA's spines
+   The tile's hops from the DDA's spines to the servo's ports ran 0.5 um from
+   the DDA's own tracks of the same nets (vdd and out), which left notches under
+   the 0.21 um Metal3 space (M3.b), and then their vias sat too close to the
+   tracks' own (V3.b). A hop within one track pitch of a track of its net now
+   lies on that track and uses the track's via.
+
+Noise shares lost on the tile
+   The noise bench found the servo's, DDA's and divider's shares by their
+   instance paths, which the tile's flat extraction does not have, and the bench
+   failed at tt. Each device of the extraction is now placed in its block by the
+   nets it touches (nerveband/blocks.py), from the run folder's netlist. The
+   shares at tt are 2.41, 6.17 and 2.74 uVrms, as before.
+
+Model bench stopped on the tile
+   The model bench runs the channel's ac and noise decks itself. With
+   channel.spice including the block files, its deck held the schematic blocks
+   beside signoff's extracted ones and nodesets by schematic names, and ngspice
+   stopped on a nodeset whose node did not exist. The bench now drops the
+   deck's copy of channel.spice, lists the tile among its cells and writes the
+   nodesets with the extraction's flat names.

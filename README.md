@@ -26,59 +26,53 @@ and absorbs the electrodes' DC offset.
  iref (1 uA out of the pin) --- bias: cascode PMOS mirror ---> vbp, vbpc
 ```
 
-## Results
+The DDA's nn pin is shielded by tracks on its sh pin, which the channel ties to
+vcm. The whole channel is drawn as one tile (see Layout).
 
-The table marks each figure with where it comes from. The schematic columns are
-the channel with the DDA's schematic and its estimated wire loads, from `signoff
-sim crossings/crossings.toml` of every bench at commit 5de06ce (2026-12-24), after
-the bias and nodeset repairs and before R2 was cut from 20 to 19 units, so its
-gain sits 0.43 dB higher. Its mismatch rows are `signoff sim
-signoff/channel.toml ac offset cmrr --corner tt` at the same commit. The
-extracted columns are the channel on the drawn DDA's extracted netlist, from
-`signoff run signoff/channel.toml` at commit 99e8483 (2026-12-24), which gave the
-same figures as the `make crossings` run at commit 63c98b2 at these three
-corners. signoff's values.csv labels these rows schematic, because the bias,
-servo and divider in them are still schematic. The model columns are the Python
-model's, from the model bench of the same run, whose parameters are fitted to
-block simulations at each corner. Mismatch rows take ten fixed-seed samples at
-tt. doc/datasheet.rst holds the whole table with the settling, the mismatch
-statistics, the crossings and the area.
+## Results
 
 | Row | Limit | Schematic tt | slow | fast | Extracted tt | slow | fast | Model tt | slow | fast |
 |---|---|---|---|---|---|---|---|---|---|---|
-| Midband gain at 1 kHz (dB) | 25 to 27 | 26.58 | 26.50 | 26.65 | 26.15 | 26.07 | 26.22 | 26.15 | 26.06 | 26.22 |
-| Midband gain, mismatch samples (dB) | 25 to 27 | 26.47 to 26.64 | | | 26.09 to 26.26 | | | | | |
-| Upper -3 dB corner (kHz) | 3.5 to 7 | 4.88 | 4.09 | 5.90 | 4.89 | 4.09 | 5.91 | 4.84 | 4.06 | 5.84 |
-| Model against extracted, upper corner (%) | at most 10 | | | | | | | 0.94 | 0.74 | 1.17 |
-| Lower -3 dB corner (Hz) | 30 to 300 | 90.8 | 86.7 | 91.2 | 86.4 | 82.5 | 86.8 | 86.2 | 82.3 | 86.6 |
-| Input noise, 100 Hz to 5 kHz (uVrms) | at most 14 | 7.23 | 7.05 | 7.63 | 7.23 | 7.04 | 7.62 | | | |
-| Input noise density at 1 kHz (nV/rtHz) | | | | | 104.4 | 102.4 | 109.5 | 104.5 | 102.5 | 109.7 |
-| Phase margin, full feedback, 2 pF (deg) | at least 55 | 73.6 | 78.2 | 66.6 | 71.8 | 76.9 | 64.6 | | | |
-| Gain drop at +-50 mV electrode offset (dB) | at most 1 | 0.024 | 0.019 | 0.028 | 0.024 | 0.020 | 0.028 | | | |
-| Gain drop, mismatch samples, worst (dB) | at most 1 | 0.053 | | | 0.035 | | | | | |
+| Midband gain at 1 kHz (dB) | 25 to 27 | 26.16 | 26.08 | 26.23 | 26.19 | 26.11 | 26.26 | 26.18 | 26.09 | 26.26 |
+| Midband gain, mismatch samples (dB) | 25 to 27 | 26.06 to 26.21 | | | 26.14 to 26.26 | | | | | |
+| Upper -3 dB corner (kHz) | 3.5 to 7 | 4.89 | 4.10 | 5.91 | 4.83 | 4.05 | 5.82 | 4.78 | 4.02 | 5.76 |
+| Model against extracted, upper corner (%) | at most 10 | | | | | | | 0.92 | 0.74 | 1.10 |
+| Lower -3 dB corner (Hz) | 30 to 300 | 90.5 | 86.5 | 91.0 | 86.6 | 83.0 | 86.6 | 86.4 | 82.8 | 86.5 |
+| Input noise, 100 Hz to 5 kHz (uVrms) | at most 14 | 7.27 | 7.08 | 7.67 | 7.23 | 7.05 | 7.61 | | | |
+| Input noise density at 1 kHz (nV/rtHz) | | 104.7 | 102.6 | 109.9 | 104.4 | 102.4 | 109.5 | 104.5 | 102.5 | 109.6 |
+| Phase margin, full feedback, 2 pF and 0.5 pF of wiring (deg) | at least 55 | 71.2 | 76.0 | 64.0 | 68.6 | 73.7 | 61.5 | | | |
+| Gain drop at +-50 mV electrode offset (dB) | at most 1 | 0.025 | 0.020 | 0.029 | 0.024 | 0.020 | 0.028 | | | |
+| Gain drop, mismatch samples, worst (dB) | at most 1 | 0.054 | | | 0.050 | | | | | |
 | Power at 3.3 V, 27 C (uW) | at most 100 | 64.9 | 64.8 | 64.9 | 64.9 | 64.8 | 64.9 | | | |
 | Recovery from a 50 mV offset step (ms) | at most 40 | 1 | 1 | 1 | 1 | 1 | 1 | | | |
-| out within 10 mV after a 50 mV step (ms) | | | | | 21 | 24 | 20 | 22 | 24 | 20 |
+| out within 10 mV after a 50 mV step (ms) | | 20 | 23 | 19 | 22 | 24 | 20 | 22 | 24 | 20 |
 | Power-up until the tone is in band (ms) | at most 1000 | 1 | 1 | 1 | 1 | 1 | 1 | | | |
-| CMRR at 1 kHz, mismatch samples, worst (dB, stretch) | at least 70 | 90.1 | | | 85.5 | | | | | |
-| PSRR from vdd at 1 kHz (dB, stretch) | at least 50 | 86.5 | 87.1 | 85.8 | 60.1 | 60.9 | 59.2 | | | |
-| PSRR from vss at 1 kHz (dB, stretch) | at least 50 | 56.2 | 56.7 | 55.7 | 54.7 | 55.2 | 54.2 | | | |
+| CMRR at 1 kHz, mismatch samples, worst (dB, stretch) | at least 70 | 90.2 | | | 87.3 | | | | | |
+| PSRR from vdd at 1 kHz (dB, stretch) | at least 50 | 89.3 | 90.1 | 88.2 | 75.3 | 76.0 | 74.5 | | | |
+| PSRR from vss at 1 kHz (dB, stretch) | at least 50 | 64.1 | 65.1 | 63.1 | 63.8 | 64.7 | 63.0 | | | |
 
-Recovery and power-up are resolved to one tone period (1 ms). out stays inside
-its swing through a 50 mV step at every corner, so the tone is back in band one
-period after the step while the servo is still moving nn. The servo's own
-settling shows in settle_ms of the step and startup benches: out is back within
-10 mV of its final level 21 / 24 / 20 ms after a 50 mV step and 26 / 29 / 23 ms
-after power-up with 50 mV of electrode offset, at tt, slow and fast on the
-extracted DDA.
-doc/crossings.rst has every row at the nine crossings that CI does not run.
+- Schematic: the four blocks from netlist/, which carry no wire or plate loads
+  now that every block is drawn, `signoff sim signoff/channel.toml` of every
+  channel bench with `--schematic` at commit 8c322b3 (2026-12-24).
+- Extracted: the tile's flat extraction, `signoff run signoff/channel.toml` at
+  commit 8c322b3 (2026-12-24), which ended SIGNOFF PASS.
+- Model: the Python model from the model bench of that run, fitted to block
+  simulations of the leaves' own extractions at each corner.
 
-The extracted DDA costs CMRR and PSRR from vdd. Both come from capacitance onto
-nn, the servo's 47 pF integrating node (see Layout). The servo's C_s has its
-bottom plates on nn, so the servo's layout must draw a metal4 plate tied to vcm
-under them. The schematic carries that plate's estimated loads. Without it the
-PSRR from vss fell to 38 dB in a design run. `signoff/pending` lists what is not
-met or not built yet, and it is empty.
+Mismatch rows take ten fixed-seed samples at tt. Recovery and power-up are
+resolved to one tone period (1 ms), because out stays inside its swing through
+a 50 mV step and the tone is back in band while the servo is still moving nn.
+The servo's own settling is the "out within 10 mV" row, and 26, 29 and 24 ms
+after power-up with 50 mV of electrode offset on the tile. The schematic's lower
+corner sits 4.5% higher because it lacks the 2.3 pF of plate and wiring that
+the drawn servo hangs on nn. Its PSRR from vdd is 14 dB higher, because on the
+tile the servo's psense node, a diode at 1 nA, has 65 fF to vcm and vss under
+the Metal4 plate and no longer follows vdd exactly at 1 kHz. With those two
+capacitors taken out of the tile's extraction, a scratch run at tt gave 82 dB.
+doc/crossings.rst has every row at the nine crossings that CI does not run,
+and doc/datasheet.rst the whole table with the settling, the mismatch
+statistics, the coupling and the area. `signoff/pending` lists what is not met
+and why.
 
 ## Model
 
@@ -99,34 +93,40 @@ and the servo as a tanh on each side, for the servo's settling and the long
 records.
 
 The model bench (`model` in signoff/channel.toml, nerveband/model_bench.py) runs
-three block decks in bench/model through signoff's corner header and cells: the
-DDA (Tian's loop gain at full feedback, the pair ratio, the pair transfer over
-+-80 mV, its noise, its swing and the feed from out into its nn pin), the divider
-(its transfer to the tap and the noise there) and the servo (its dc transfer, the
-phase of Gm_s, the admittance at nn and its noise current). It fits the
-parameters, runs the channel's own ac and noise benches beside them, and prints
-f_high_error_pct for the model_f_high row with the gain, both corners, the noise
-density at 1 kHz and the step settling from both. The searches it uses (servo
-transfer, output swing, loop crossings and phase margin) are tested functions in
-nerveband/measure.py, which the block benches use as well. The fitted parameters
-go to model.json in the bench's run folder, which nerveband/records.py reads.
+three block decks in bench/model on the leaves' own extractions, through
+signoff's corner header and cells: the DDA (Tian's loop gain at full feedback,
+the pair ratio, the pair transfer over +-80 mV, its noise, its swing and the feed
+from out into its nn pin), the divider (its transfer to the tap and the noise
+there) and the servo (its dc transfer, the phase of Gm_s, the admittance at nn
+and its noise current). It fits the parameters, runs the channel's own ac and
+noise benches on the tile beside them, and prints f_high_error_pct for the
+model_f_high row with the gain, both corners, the noise density at 1 kHz and the
+step settling from both. The searches it uses (servo transfer, output swing,
+loop crossings and phase margin) are tested functions in nerveband/measure.py,
+which the block benches use as well. The fitted parameters go to model.json in
+the bench's run folder, which nerveband/records.py reads.
 
 ## Checks
 
 `make test` runs, in order: the pytest suite (measurements, raw-file reader,
-post scripts, the model and its records, the area estimate, curves, the feedback
-generator and the LU.b script), `make
-layout`, the own LU.b measurement on the drawn DDA, the block benches at tt,
-slow and fast, `signoff run` on signoff/channel.toml and signoff/dda.toml, and
-prints the pending list. signoff/dda.toml holds the drawn DDA to the kit's DRC
-deck with the recommended rules switched on, to LVS against netlist/dda.spice,
-and to the follower's phase margin on its extracted netlist at the three corners.
-signoff/channel.toml holds every row of the specification on the channel with
-the extracted DDA, and the model's upper corner to within 10% of the channel's.
+post scripts, the coupling reader, the block attribution of the flat
+extraction, the model and its records, curves, the feedback generator and the
+LU.b script), `make layout`, the own LU.b measurement on every drawn cell and
+the tile, the block benches at tt, slow and fast, `signoff run` on every
+configuration in signoff/, the coupling table and the pending list.
 
-`make release` runs `signoff run --release` on both configurations, which allows
-nothing open. Its run of 2026-12-24 at commit f6bf47b ended SIGNOFF PASS on
-signoff/channel.toml and on signoff/dda.toml, in 2 minutes on 8 cores.
+| Configuration | Kind | Drawn | Rows |
+|---|---|---|---|
+| channel.toml | models | the tile and the four leaves | every row of the specification on the tile's extraction; the block benches and the model on the leaves' |
+| dda.toml | analog | dda | follower phase margin on the DDA's extraction |
+| servo.toml | analog | servo | lower corner with the drawn servo, the rest schematic |
+| feedback.toml | analog | feedback | upper corner with the drawn divider, the rest schematic |
+| bias.toml | analog | bias | power with the drawn bias, the rest schematic |
+| tile.toml | analog | channel | gain on the tile's extraction |
+
+Every drawn cell is held to the kit's DRC deck with the recommended rules
+switched on and to LVS against its schematic. `make release` runs `signoff run
+--release` on every configuration, which allows nothing open.
 
 - The wide-metal spacing rules of the specification (M1.e, M1.f, Mn.e, Mn.f and
   TM2.bR) are in the kit's DRC deck with the specification's widths, runs and
@@ -134,26 +134,26 @@ signoff/channel.toml and on signoff/dda.toml, in 2 minutes on 8 cores.
   not measure them again.
 - The kit's deck implements LU.b so that an N+ shape passes when any part of it
   is near a substrate tie. The specification asks that every part is within
-  20 um. layout/lu_b.py measures that form on build/gds/dda.gds (N+ active
-  outside an n-well, less the ties grown by 20 um, must be empty) and prints the
-  farthest N+ point's distance to its nearest tie, 9.15 um on the drawn DDA.
+  20 um. layout/lu_b.py measures that form (N+ active outside an n-well, less
+  the ties grown by 20 um, must be empty) and prints the farthest N+ point's
+  distance to its nearest tie: 9.15 um in the DDA, 10.20 um in the servo and in
+  the tile. The bias and the divider have no N+ outside a well, which the script
+  says.
+- `make coupling` extracts the tile and prints the capacitance between the nets
+  that the plan budgets, wiring and zero-bias device junctions apart
+  (nerveband/coupling.py). The datasheet carries the table.
 
-Three planted faults are [[fault]] entries, each a patch in tests/faults that
-signoff applies to a copy: R1 with a dropped digit, caught by the gain row, one
-C2 unit with a dropped digit in its width, caught by the upper-corner row at
-fast, and a feedback-pair well tied to the other pair's tail in layout/dda.py,
-caught by LVS.
+Four planted faults are [[fault]] entries, each a patch in tests/faults that
+signoff applies to a copy. R1 with a dropped digit is caught by the gain row and
+one C2 unit with a dropped digit in its width by the upper-corner row at fast.
+The divider's layout takes each size from its schematic, so both slips are
+drawn too and LVS still matches. A feedback-pair well tied to the other pair's
+tail in layout/dda.py is caught by LVS.
 
 Not checked:
 
 - Antennas and the voltage across each device, which signoff does not check.
   Every device is sg13_hv and the supply is at most 3.6 V.
-- The bias, servo and divider are not drawn. They are simulated from their
-  schematics with estimated wire loads, and their area is an estimate, the sum
-  of their devices (`python -m nerveband.area netlist/*.spice`).
-- The channel benches give nodes inside the drawn DDA by their extracted names
-  (doc/failures.rst, nodesets lost on the extracted DDA), so they run only on
-  the extracted DDA and no longer on its schematic.
 - The first-stage bench simulates the stage's own schematic without wire loads,
   because the drawn DDA has no first-stage subcircuit. Its figures are
   schematic.
@@ -161,10 +161,15 @@ Not checked:
   doc/crossings.rst records its results.
 - signoff takes the model bench's figures as printed, because it is a command
   of the project's own. That its figures come from the block simulations of the
-  same run rests on nerveband/model_bench.py and its tests, not on signoff.
+  same run rests on nerveband/model_bench.py and its tests, not on signoff. The
+  model bench runs the channel's ac and noise decks on the tile itself and
+  writes their nodesets with the extraction's flat names.
 - The model's long records (THD on a drifting offset and a 20 s noise record)
   are not run in CI. `make thd` and `make noise-record` run them, and
   doc/model_records.rst records their results.
+- The coupling table's junctions are zero-bias figures from the kit's model
+  cards, which overstate a reverse-biased junction. The rppd bodies' own
+  capacitance sits in their model and is not in the table.
 
 ## Tools
 
@@ -174,7 +179,7 @@ The project needs these on the machine:
   each figure to the specification. Only a last line of SIGNOFF PASS is signed
   off. SIGNOFF OPEN means that everything that failed is on the pending list.
 - ngspice 45 with the IHP SG13G2 kit under `$PDK_ROOT/ihp-sg13g2`.
-- KLayout 0.30 with the kit's PCell library, for the DDA's layout.
+- KLayout 0.30 with the kit's PCell library, for the layouts.
 - Python 3 with venv. `make setup` installs numpy, scipy, pytest, klayout and
   matplotlib into build/venv, and every Python step runs from there.
 
@@ -187,71 +192,71 @@ make tt      # the channel benches at the typical corner, one line each
 make test    # the measurement tests, signoff run on each configuration, the pending list
 ```
 
-`.ci/run` calls `make test`. `make blocks` runs the block benches (bias, first
-stage, open-loop DDA, headroom, servo sweep and sign) at the three corners,
-`make lu-b` measures LU.b on the drawn DDA, and `make crossings` runs every row
-and block bench at the nine crossings (about 10 minutes on 8 cores).
-`make thd` and `make noise-record` run the model's long records at tt, slow and fast
-(under a minute each), and doc/model_records.rst records their results.
-`make layout` draws the DDA into build/gds/dda.gds, which `signoff run
-signoff/dda.toml` checks and extracts. `make curves` (about 2 minutes) runs the
-ac bench at tt, slow and fast and the noise, step and startup benches at tt
-into build/curves, and nerveband/curves.py draws from those runs and from
-build/gds/dda.gds the pictures in doc (ac_corners.png, noise_density.png,
-step_startup.png and dda_layout.png). Each picture names in its PNG text the
+`.ci/run` calls `make test` and prints how long it took. `make blocks` runs
+the block benches (bias, first stage, open-loop DDA, headroom, servo sweep and
+sign) at the three corners, `make lu-b` measures LU.b on every drawn cell,
+`make coupling` prints the tile's coupling table, and `make crossings` runs every
+row and block bench at the nine crossings (31 minutes on 8 cores).
+`make thd` and `make noise-record` run the model's long records at tt, slow and
+fast (under a minute each), and doc/model_records.rst records their results.
+`make layout` draws every cell into build/gds. `make curves` runs the ac bench
+at tt, slow and fast and the noise, step and startup benches at tt into
+build/curves, and nerveband/curves.py draws from those runs and from the GDS the
+pictures in doc (ac_corners.png, noise_density.png, step_startup.png,
+dda_layout.png and tile_layout.png). Each picture names in its PNG text the
 script, the benches, the corners and the commit it was drawn from.
 
 ## Layout
 
-The DDA is drawn by layout/dda.py with the kit's PCells and its own wires. Each
-input pair is interdigitated ABBA in units of four fingers, and each pair is
-split over two n-wells on the diagonal of a two-by-two array. Every pair well is
-tied by ntap to its own tail, with 2.5 um between wells on different nets, and
-the degeneration legs lie beside the pair's left well. The tails, cascodes and
-the second-stage load share one n-well on vdd. The NMOS load and driver sit
-between two ptap rows on vss, so no part of their N+ is more than 9.2 um
-from a tie. Rz is three straight rppd segments in series (3 x 66.67 um), and Cc
-is one 28 x 28 um cap_cmim with its bottom plate on out.
+Each block is drawn by a short klayout.db script of its own in layout/ with the
+kit's PCells, and layout/channel.py places the four cells as one tile and draws
+the nets between them by hand-placed paths. Every port of the tile is labelled
+on Metal4 at its bottom edge.
 
-Each row of devices has horizontal Metal3 tracks, and a net that leaves its row
-runs on a vertical Metal4 spine at the left edge, where every port is labelled.
-nn has the outer spine, and the vss spine runs beside it over its whole length.
-In the channel nn is a servo node of about 47 pF at a very high impedance. A few
-fF from out or np close a positive loop through the DDA. Capacitance from a net
-that carries the inputs' common mode (pp, pn and the first pair's sources and
-tail) moves nn by its ratio to 47 pF, and nn enters the DDA with the electrodes'
-weight, so the CMRR falls to about 20 log(47 pF / C). With nn's gate track beside
-pp it was 64 dB.
+![Tile layout](doc/tile_layout.png)
 
-The gate tracks under each row therefore run nn, vdd, pp, pn, vdd, np from the
-bottom up, and the upper row has one more vdd track below nn. Each gate reaches
-only its own track, through a Metal1 neck one track wide. In the upper row the
-first pair's source tracks cross the feedback pair's well, so a Metal2 plate on
-tail_b lies between them and nn's gates, and the tail track that crosses the
-other well takes the outer position. The shields are on vdd, because the PSRR
-from vss has the smaller margin.
+The DDA is turned over in the tile, so that its spines face the servo across an
+8 um channel and nn crosses it straight on Metal3, between two vcm tracks and
+over a vcm plate on Metal2. vdd, vbp, vbpc and out cross the channel higher up,
+clear of nn, sh, pp, pn and np. The bias sits over the DDA and feeds vbp and
+vbpc down the DDA's spines, beside vdd. The divider runs across the top, with
+out and tap straight up from the DDA's spines. Supplies, iref, vcm, inp, inn and
+out leave at the bottom edge.
+
+| Cell | Script | Size (um) | Area (um2) | Matching and placement |
+|---|---|---|---|---|
+| DDA | dda.py | 174.5 x 86.5 | 15,097 | Each input pair ABBA in units of four fingers over two wells on the diagonal of a two-by-two array, each well on its own tail. The degeneration legs in one group beside the tails. nn's shields on sh. |
+| Servo | servo.py | 223.9 x 148.4 | 33,227 | The pair ABBA in its own well on tail. Diode loads, 1:80 stacks and 1:14 output devices matched as pairs under the six C_s units, which sit over a Metal4 plate on vcm cut into strips over vcm tracks. |
+| Divider | feedback.py | 397.0 x 56.0 | 22,232 | 22 rppd segments in one row over an n-well on vcm, R1 among R2's units, a dummy at each end; C2's four units over them. Sizes read from the schematic. |
+| Bias | bias.py | 169.6 x 20.0 | 3,398 | The reference pair in its own well, the cascode resistor as eight straight segments. |
+| Tile | channel.py | 413.9 x 216.7 | 89,681 | The four cells and the nets between them. |
+
+Areas are `CELL.area_um2` from the signoff runs at commit 8c322b3. The tile
+holds 41,969 um2 of MIM. It exceeds the plan's 75,000 um2 because its four cells
+alone cover 73,954 um2 and the divider's 397 um row sets its width; this stays
+listed in signoff/pending.
+
+In the DDA each row of devices has horizontal Metal3 tracks, and a net that
+leaves its row runs on a vertical Metal4 spine at the DDA's edge, where its port
+is. nn has the outer spine, with sh beside it, and both the spine and nn's gate
+tracks run over Metal2 strips on sh. In the channel nn is a servo node of about
+47 pF at a very high impedance, and capacitance from a net moves nn by its ratio
+to 47 pF, referred to the input at full weight. The gate tracks under each row
+run nn, sh, pp, pn, sh, np from the bottom up, and the feedback pair's wells
+reach down under them, so nn's necks and field poly see tail_b rather than the
+substrate.
 
 ![DDA layout](doc/dda_layout.png)
-
-| Figure | tt | slow | fast |
-|---|---|---|---|
-| Follower phase margin, extracted, 2 pF (deg) | 72.4 | 77.5 | 65.1 |
-
-The figures are from `signoff run signoff/dda.toml` in the clean-clone CI run of
-2026-12-24. The drawn cell is 18,560 um2, with 1.21 pF of extracted wiring
-capacitance.
-pp and pn couple 0.4 fF into nn in the extracted netlist, and the channel's CMRR
-at 1 kHz on it is 85.5 dB at tt, worst over ten mismatch samples.
 
 ## Files
 
 | Folder | Holds |
 |---|---|
-| netlist/ | The block subcircuits (bias, dda_first_stage, dda_second_stage, dda, feedback, servo) and channel.spice, which only wires them. feedback.spice is typed out by make_feedback.py, and a test holds the two equal. |
+| netlist/ | The block subcircuits (bias, dda_first_stage, dda_second_stage, dda, feedback, servo) and channel.spice, which includes them and wires them. feedback.spice is typed out by make_feedback.py, and a test holds the two equal. |
 | bench/ | The ngspice decks, the electrode model and the supply fixture. |
-| nerveband/ | The raw-file reader, the measurements, the post scripts of the benches, the model (model.py, its bench model_bench.py and its records records.py), the area estimate and curves.py, which draws the pictures in doc. |
-| layout/ | dda.py, which draws the DDA, and lu_b.py, which measures LU.b. |
-| signoff/ | channel.toml, dda.toml (the drawn DDA), their locked limits files and the pending list. |
+| nerveband/ | The raw-file reader, the measurements, the post scripts of the benches, the coupling reader, the block attribution of the flat extraction, the model (model.py, its bench model_bench.py and its records records.py) and curves.py, which draws the pictures in doc. |
+| layout/ | One script for each drawn cell (dda, servo, feedback, bias) and for the tile (channel), and lu_b.py, which measures LU.b. |
+| signoff/ | One configuration for the channel, each leaf and the tile, their locked limits files and the pending list. |
 | crossings/ | crossings.toml, which adds the nine crossings to the channel's configuration, and table.py, which prints the tables of doc/crossings.rst. |
 | tests/ | pytest for the measurements, inputs in tests/cases and planted faults in tests/faults. |
-| doc/ | The datasheet, the design review tables, the design failures, the crossings, the model's records, the curves and the layout picture. |
+| doc/ | The datasheet, the design review tables, the design failures, the crossings, the model's records, the curves and the layout pictures. |
