@@ -207,10 +207,10 @@ def draw_layout(path, commit, cell):
 
     # the PCells' own device labels crowd the picture at this size, so only the pin labels stay
     pins = layout.find_layer(50, 25)
-    for cell in layout.each_cell():
+    for each in layout.each_cell():
         for index in layout.layer_indexes():
             if index != pins:
-                shapes = cell.shapes(index)
+                shapes = each.shapes(index)
                 for text in list(shapes.each(kdb.Shapes.STexts)):
                     shapes.erase(text)
 
