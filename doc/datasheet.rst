@@ -218,7 +218,7 @@ margin 79 mV, both at ss_2v7_70c_bcs.
 Curves
 ------
 
-Made by ``make curves`` at commit d44c862 (2026-12-24), which runs the ac bench at
+Made by ``make curves`` at commit 07b2c46 (2026-12-24), which runs the ac bench at
 tt, slow and fast and the noise, step and startup benches at tt on the tile's
 extraction, and then nerveband/curves.py.
 
