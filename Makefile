@@ -19,7 +19,7 @@ $(VENV)/.installed: requirements.txt
 	$(PYTHON) -m pip install --quiet --disable-pip-version-check -r requirements.txt
 	touch $@
 
-# channel benches at the typical corner, one line each
+# channel benches at the typical corner
 tt: setup layout
 	signoff sim signoff/channel.toml $(CHANNEL_BENCHES) --corner tt --samples 0 -j $(JOBS) --out build/tt
 

@@ -73,7 +73,8 @@ def place(cell, trans):
 
 
 def at(cell, x, y, turn=kdb.Trans.R0):
-    """Places cell turned by turn with its bounding box's lower left corner at x, y."""
+    """The transformation that turns cell by turn and puts its bounding box's lower left
+    corner at x, y."""
     box = cell.bbox().transformed(turn)
     return kdb.Trans(kdb.Vector(um(x) - box.left, um(y) - box.bottom)) * turn
 
@@ -93,16 +94,19 @@ LEFT = 5.0
 CHANNEL = 8.0
 BOTTOM = 8.0
 GAP_LEVELS = 5
+VSS_RAIL = 5.0
+VCM_RAIL = 3.0
 
 servo_x = LEFT + dda.dbbox().width() + CHANNEL
 servo_pins = place(servo, at(servo, servo_x, BOTTOM))
 nn_level = servo_pins["nn"].center().y
 
+# the dda's nn spine centred on the servo's nn stub
 dda_local = ports(dda, kdb.Trans())
-nn_spine = dda_local["nn"]
-dda_y = nn_level - nn_spine.center().y + dda.dbbox().bottom
-dda_pins = place(dda, at(dda, LEFT, dda_y, kdb.Trans.M90))
-dda_box = box_at(dda, at(dda, LEFT, dda_y, kdb.Trans.M90))
+dda_y = nn_level - dda_local["nn"].center().y + dda.dbbox().bottom
+dda_trans = at(dda, LEFT, dda_y, kdb.Trans.M90)
+dda_pins = place(dda, dda_trans)
+dda_box = box_at(dda, dda_trans)
 channel_left = dda_box.right
 
 # the bias's ports end left of the via stacks that take the dda's spines down from the gap
@@ -131,28 +135,26 @@ def spine_x(net):
 
 
 # nn across the channel, between tracks on vcm and over a vcm plate
-servo_edge = servo_x
-hline("Metal3", spine_x("nn") - PAD / 2, servo_edge, nn_level)
+hline("Metal3", spine_x("nn") - PAD / 2, servo_x, nn_level)
 via(spine_x("nn"), nn_level, 3, 4)
-rect("Metal2", channel_left - 0.5, nn_level - 2.4, servo_edge, nn_level + 2.4)
+rect("Metal2", channel_left - 0.5, nn_level - 2.4, servo_x, nn_level + 2.4)
 for side in (-1, 1):
     level = nn_level + side * 2 * PITCH
-    hline("Metal3", spine_x("sh") - PAD / 2, servo_edge, level)
+    hline("Metal3", spine_x("sh") - PAD / 2, servo_x, level)
     via(spine_x("sh"), level, 3, 4)
-    for x in (channel_left + 1.5, servo_edge - 1.0):
+    for x in (channel_left + 1.5, servo_x - 1.0):
         via(x, level, 2, 3)
 
 # vcm from the channel down to the bottom edge, and along it to the divider's end
 vcm_x = channel_left + 4.0
-vcm_rail = 3.0
 vline("Metal4", vcm_x, 0.0, nn_level - 2 * PITCH, STRAP)
 via(vcm_x, nn_level - 2 * PITCH, 3, 4)
-via(vcm_x, vcm_rail, 2, 4)
-hline("Metal2", vcm_x, right_edge, vcm_rail, STRAP)
+via(vcm_x, VCM_RAIL, 2, 4)
+hline("Metal2", vcm_x, right_edge, VCM_RAIL, STRAP)
 vcm_strap = right_edge - 1.0
-via(vcm_strap, vcm_rail, 2, 4)
+via(vcm_strap, VCM_RAIL, 2, 4)
 divider_vcm = feedback_pins["vcm"]
-vline("Metal4", vcm_strap, vcm_rail, feedback_y - 1.5, STRAP)
+vline("Metal4", vcm_strap, VCM_RAIL, feedback_y - 1.5, STRAP)
 via(vcm_strap, feedback_y - 1.5, 3, 4)
 hline("Metal3", divider_vcm.center().x, vcm_strap, feedback_y - 1.5)
 vline("Metal3", divider_vcm.center().x, feedback_y - 1.5, divider_vcm.top, divider_vcm.width())
@@ -163,10 +165,9 @@ label("vcm", vcm_x, 0.5)
 # onto it, because the notch between them would be under the Metal3 space.
 def track_levels(net):
     spine = dda_local[net]
-    trans = at(dda, LEFT, dda_y, kdb.Trans.M90)
     touching = dda.shapes(layer["Metal3"]).each_touching(kdb.Box(
         um(spine.left), um(spine.bottom), um(spine.right), um(spine.top)))
-    return [shape.bbox().transformed(trans).to_dtype(layout.dbu).center().y for shape in touching]
+    return [shape.bbox().transformed(dda_trans).to_dtype(layout.dbu).center().y for shape in touching]
 
 
 for net in ("vdd", "vbp", "vbpc", "out"):
@@ -176,7 +177,7 @@ for net in ("vdd", "vbp", "vbpc", "out"):
     if near:
         level = min(max(near[0], pin.bottom + PAD / 2), pin.top - PAD / 2)
         assert abs(level - near[0]) < PAD, (net, level, near[0])
-    hline("Metal3", spine_x(net) - PAD / 2, servo_edge, level)
+    hline("Metal3", spine_x(net) - PAD / 2, servo_x, level)
     if not near:
         via(spine_x(net), level, 3, 4)
 
@@ -201,7 +202,6 @@ for net, level in gap.items():
     hline("Metal2", min(ends) - PAD / 2, max(ends) + PAD / 2, level)
 
 # left-edge straps for vss, iref and vdd down to their ports
-vss_rail = 5.0
 for net, x in straps.items():
     upper = feedback_y - 1.5 if net == "vss" else gap[net]
     vline("Metal4", x, 0.0, upper + PAD / 2, STRAP)
@@ -217,13 +217,13 @@ vline("Metal3", divider_vss.center().x, feedback_y - 1.5, divider_vss.top, divid
 # vss rail under the dda, to the dda's vss spine and the servo's tie
 servo_vss = servo_pins["vss"]
 servo_vss_x = channel_left + 2.0
-hline("Metal2", straps["vss"], servo_vss_x, vss_rail, STRAP)
-via(straps["vss"], vss_rail, 2, 4)
-vline("Metal4", spine_x("vss"), vss_rail, dda_pins["vss"].top)
-via(spine_x("vss"), vss_rail, 2, 4)
-hline("Metal3", servo_vss_x, servo_edge, servo_vss.center().y, servo_vss.height())
-vline("Metal4", servo_vss_x, vss_rail, servo_vss.center().y)
-via(servo_vss_x, vss_rail, 2, 4)
+hline("Metal2", straps["vss"], servo_vss_x, VSS_RAIL, STRAP)
+via(straps["vss"], VSS_RAIL, 2, 4)
+vline("Metal4", spine_x("vss"), VSS_RAIL, dda_pins["vss"].top)
+via(spine_x("vss"), VSS_RAIL, 2, 4)
+hline("Metal3", servo_vss_x, servo_x, servo_vss.center().y, servo_vss.height())
+vline("Metal4", servo_vss_x, VSS_RAIL, servo_vss.center().y)
+via(servo_vss_x, VSS_RAIL, 2, 4)
 via(servo_vss_x, servo_vss.center().y, 3, 4)
 
 # inputs and out down to the bottom edge
