@@ -14,6 +14,30 @@ def um(value):
     return int(round(value * 1000))
 
 
+def microns(text):
+    return float(text.lower().rstrip("u"))
+
+
+def read_devices(path, subckt):
+    """{instance: its nodes, model and parameters} of one subcircuit of a schematic."""
+    devices = {}
+    inside = False
+    with open(path) as netlist:
+        for line in netlist:
+            words = line.split(";")[0].split()
+            if not words or words[0].startswith("*"):
+                continue
+            if words[0].lower() == ".subckt":
+                inside = words[1] == subckt
+            elif words[0].lower() == ".ends":
+                inside = False
+            elif inside:
+                nodes = [word for word in words[1:] if "=" not in word]
+                params = dict(word.split("=") for word in words if "=" in word)
+                devices[words[0]] = {"nodes": nodes[:-1], "model": nodes[-1], **params}
+    return devices
+
+
 class Drawing:
     """One top cell of the kit's technology, drawn in micrometres."""
 

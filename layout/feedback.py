@@ -5,7 +5,7 @@ import klayout.db as kdb
 
 # klayout -r does not put the script's own folder on the module path
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
-from drawing import Drawing, um  # noqa: E402
+from drawing import Drawing, microns, read_devices, um  # noqa: E402
 
 NETLIST = "netlist/feedback.spice"
 OUTPUT = "build/gds/feedback.gds"
@@ -56,16 +56,7 @@ def stub(net, x, y):
 
 # sizes from the schematic, by instance name
 
-sizes = {}
-with open(NETLIST) as netlist:
-    for line in netlist:
-        words = line.split(";")[0].split()
-        if words and words[0].startswith("x"):
-            sizes[words[0]] = dict(word.split("=") for word in words if "=" in word)
-
-
-def microns(text):
-    return float(text.rstrip("u"))
+sizes = read_devices(NETLIST, "feedback")
 
 
 # resistor row, bottom to top: dummy, r2_1 to r2_10, r1, r2_19 down to r2_11, dummy

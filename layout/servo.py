@@ -5,7 +5,7 @@ import klayout.db as kdb
 
 # klayout -r does not put the script's own folder on the module path
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
-from drawing import Drawing, um  # noqa: E402
+from drawing import Drawing, microns, read_devices, um  # noqa: E402
 
 NETLIST = "netlist/servo.spice"
 OUTPUT = "build/gds/servo.gds"
@@ -23,29 +23,7 @@ STUB = 1.0
 
 # device sizes from the schematic
 
-def microns(text):
-    return float(text.lower().rstrip("u"))
-
-
-def read_devices(path):
-    devices = {}
-    inside = False
-    for line in open(path):
-        words = line.split(";")[0].split()
-        if not words or words[0].startswith("*"):
-            continue
-        if words[0].lower() == ".subckt":
-            inside = words[1] == "servo"
-        elif words[0].lower() == ".ends":
-            inside = False
-        elif inside:
-            nodes = [word for word in words[1:] if "=" not in word]
-            params = dict(word.split("=") for word in words if "=" in word)
-            devices[words[0]] = {"nodes": nodes[:-1], "model": nodes[-1], **params}
-    return devices
-
-
-devices = read_devices(NETLIST)
+devices = read_devices(NETLIST, "servo")
 
 
 # tracks
