@@ -101,5 +101,10 @@ test: setup pytest lu-b blocks signoff coupling pending
 KLAYOUT := KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz
 
 # the tile reads the leaves' gds, so it comes last
+# each run gets a temporary folder of its own, because the kit's pcell library writes its
+# preprocessed modules there under fixed names, and signoff builds the faults' copies at once
 layout:
-	@for cell in $(CELLS); do $(KLAYOUT) -r layout/$$cell.py || exit 1; done
+	@for cell in $(CELLS); do \
+	  tmp=$$(mktemp -d) && TMPDIR=$$tmp $(KLAYOUT) -r layout/$$cell.py; status=$$?; rm -rf "$$tmp"; \
+	  [ $$status -eq 0 ] || exit 1; \
+	done

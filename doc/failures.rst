@@ -266,3 +266,14 @@ Model bench stopped on the tile
    stopped on a nodeset whose node did not exist. The bench now drops the
    deck's copy of channel.spice, lists the tile among its cells and writes the
    nodesets with the extraction's flat names.
+
+Fault build stopped in the kit's PCell library
+   A clean-clone ``.ci/run`` of a4415b9 failed once in two runs. The
+   c2_dropped_digit fault's ``make layout`` stopped with FileNotFoundError for the
+   kit's rfcmim_code.py and then a NoneType error at the first PCell of
+   layout/bias.py. The kit's PCell library writes each preprocessed module to a
+   file of the same name in the temporary folder and deletes it after use, and
+   signoff builds the faults in parallel copies, so two KLayout runs shared that
+   file. Four concurrent ``klayout -zz -r layout/bias.py`` runs failed 1 of 12
+   times with the shared folder and 0 of 12 with a folder of their own. Every
+   KLayout run of ``make layout`` now gets its own TMPDIR.
