@@ -8,7 +8,8 @@ vss vss 0 0
 iref iref vss 1u
 riref iref vss 100meg
 
-xbias vdd vss iref vbp vbpc bias
+.include bench/pins.spice
+xbias vdd vss iref vbp vbpc pd bias
 
 * one unit copy and a 4-unit copy, drains at mid-supply
 xc1  c1s vbp  vdd vdd sg13_hv_pmos w=8u l=2u ng=1 as=2.72p ad=2.72p ps=16.7u pd=16.7u

@@ -12,3 +12,5 @@
 .ic v(xch.xservo.keep_sense_1)=0 v(xch.xservo.keep_sense_2)=0 v(xch.xservo.keep_sense_3)=0
 .ic v(xch.xservo.divref_1)=0 v(xch.xservo.divref_2)=0 v(xch.xservo.divref_3)=0 v(xch.xservo.divref_4)=0
 .ic v(xch.xservo.divsense_1)=0 v(xch.xservo.divsense_2)=0 v(xch.xservo.divsense_3)=0 v(xch.xservo.divsense_4)=0
+.ic v(xch.xservo.fast_b)=0 v(xch.xservo.fast_buf)=0 v(xch.xservo.fast_gate)=0 v(xch.xservo.fast_slew)=0 v(xch.xservo.tail_fs)=0
+.ic v(xch.xservo.pd_b)=0 v(xch.xbias.pd_b)=0 v(xch.xbias.iref_sw)=0

@@ -14,3 +14,5 @@
 .nodeset v(xch.xservo.keep_sense_1)={vdd-0.015} v(xch.xservo.keep_sense_2)={vdd-0.034} v(xch.xservo.keep_sense_3)={vdd-0.062}
 .nodeset v(xch.xservo.divref_1)={vdd-0.0068} v(xch.xservo.divref_2)={vdd-0.015} v(xch.xservo.divref_3)={vdd-0.027} v(xch.xservo.divref_4)={vdd-0.046}
 .nodeset v(xch.xservo.divsense_1)=0.0065 v(xch.xservo.divsense_2)=0.015 v(xch.xservo.divsense_3)=0.026 v(xch.xservo.divsense_4)=0.045
+.nodeset v(xch.xservo.fast_b)={vdd} v(xch.xservo.fast_buf)=0 v(xch.xservo.fast_gate)={vdd} v(xch.xservo.fast_slew)={vdd} v(xch.xservo.tail_fs)={vdd}
+.nodeset v(xch.xservo.pd_b)={vdd} v(xch.xbias.pd_b)={vdd} v(xch.xbias.iref_sw)={vdd-1.07}

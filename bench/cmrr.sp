@@ -1,5 +1,6 @@
 channel common-mode rejection at 1 kHz
 
+.include bench/pins.spice
 .include bench/supplies.spice
 .include bench/electrode.spice
 .include netlist/channel.spice
@@ -10,7 +11,7 @@ vsn sn cmx dc 0
 vsp sp sn dc 0 ac 1
 xep sp inp electrode
 xen sn inn electrode
-xch vdd vss iref vcm inp inn out channel
+xch vdd vss iref vcm inp inn out fast pd channel
 cnext out vss 2p
 
 .nodeset v(out)={vdd/2} v(xch.nn)={vdd/2}

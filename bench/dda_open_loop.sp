@@ -7,10 +7,11 @@ vss vss 0 0
 * follower, np on out
 iref1 iref1 vss 1u
 riref1 iref1 vss 100meg
-xbias1 vdd vss iref1 vbp1 vbpc1 bias
+.include bench/pins.spice
+xbias1 vdd vss iref1 vbp1 vbpc1 pd bias
 vq1 q1 vss {vsup/2}
 rq1 q1 vcm1 1k
-xfol vdd vss vbp1 vbpc1 vcm1 vcm1 fout vcm1 fdrv vcm1 dda
+xfol vdd vss vbp1 vbpc1 vcm1 vcm1 fout vcm1 fdrv vcm1 pd dda
 vifol fout fdrv dc 0 ac 1
 iifol vss fout dc 0 ac 0
 cfol fout vss 2p
@@ -18,10 +19,10 @@ cfol fout vss 2p
 * channel configuration, np on the divider tap
 iref2 iref2 vss 1u
 riref2 iref2 vss 100meg
-xbias2 vdd vss iref2 vbp2 vbpc2 bias
+xbias2 vdd vss iref2 vbp2 vbpc2 pd bias
 vq2 q2 vss {vsup/2}
 rq2 q2 vcm2 1k
-xdiv vdd vss vbp2 vbpc2 vcm2 vcm2 tap vcm2 ddrv vcm2 dda
+xdiv vdd vss vbp2 vbpc2 vcm2 vcm2 tap vcm2 ddrv vcm2 pd dda
 vidiv dout ddrv dc 0 ac 1
 iidiv vss dout dc 0 ac 0
 xfb dout tap vcm2 vss feedback

@@ -7,17 +7,18 @@ vss vss 0 0
 * bias
 iref iref vss 1u
 riref iref vss 100meg
-xbias vdd vss iref vbp vbpc bias
+xbias vdd vss iref vbp vbpc pd bias
 
 * quiet common mode
 vq q vss {vsup/2}
 rq q vcm 1k
 
 * reference follower, sets the o1 level for the held stage
-xref vdd vss vbp vbpc vcm vcm ref vcm ref vcm dda
+xref vdd vss vbp vbpc vcm vcm ref vcm ref vcm pd dda
 cref ref vss 2p
 
 * the stage's own schematic, because the drawn dda is one flat extracted subcircuit without it
+.include bench/pins.spice
 .include netlist/dda_first_stage.spice
 
 * stage under test, o1 held through a noiseless 1 kohm sense resistor

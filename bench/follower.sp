@@ -1,11 +1,12 @@
 dda follower loop gain by tian's injection at out
 
+.include bench/pins.spice
 .include bench/supplies.spice
 .include netlist/bias.spice
 
 * out on np at full feedback into the 2 pF load
-xbias vdd vss iref vbp vbpc bias
-xdda vdd vss vbp vbpc vcm vcm out vcm x_follower vcm dda
+xbias vdd vss iref vbp vbpc pd bias
+xdda vdd vss vbp vbpc vcm vcm out vcm x_follower vcm pd dda
 vinj_follower x_follower out dc 0 ac 1
 iinj_follower 0 x_follower dc 0 ac 0
 cnext out vss 2p

@@ -7,7 +7,8 @@ vss vss 0 0
 * bias
 iref iref vss 1u
 riref iref vss 100meg
-xbias vdd vss iref vbp vbpc bias
+.include bench/pins.spice
+xbias vdd vss iref vbp vbpc pd bias
 
 * quiet common mode
 vq q vss {vsup/2}
@@ -19,10 +20,10 @@ vn pn vcm dc 0
 vnn nn vcm dc -50m
 
 * dda in the channel configuration, servo tail loaded by out
-xdda vdd vss vbp vbpc pp pn tap nn out vcm dda
+xdda vdd vss vbp vbpc pp pn tap nn out vcm pd dda
 xfb out tap vcm vss feedback
 cl out vss 2p
-xservo vdd vss vbp vbpc out vcm nn servo
+xservo vdd vss vbp vbpc out vcm nn fast pd servo
 
 * copies of the tail devices
 * Device names inside the cells are lost once the dda is extracted, while bench-level names

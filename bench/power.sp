@@ -1,5 +1,6 @@
 channel supply power from a settled transient
 
+.include bench/pins.spice
 .include bench/supplies.spice
 .include bench/electrode.spice
 .include netlist/channel.spice
@@ -8,7 +9,7 @@ vsn sn vcm dc 0
 vsp sp sn dc 0
 xep sp inp electrode
 xen sn inn electrode
-xch vdd vss iref vcm inp inn out channel
+xch vdd vss iref vcm inp inn out fast pd channel
 cnext out vss 2p
 
 .nodeset v(out)={vdd/2} v(xch.nn)={vdd/2}

@@ -8,6 +8,7 @@ riref iref vss 100meg
 vcmq vcmq 0 {vsup/2}
 rvcm vcmq vcm 1k
 
+.include bench/pins.spice
 .include bench/electrode.spice
 .include netlist/channel.spice
 
@@ -15,7 +16,7 @@ vsn sn vcm dc 0
 vsp sp sn dc 0 ac 1
 xep sp inp electrode
 xen sn inn electrode
-xch vdd vss iref vcm inp inn out channel
+xch vdd vss iref vcm inp inn out fast pd channel
 cnext out vss 2p
 
 .nodeset v(out)={vdd/2} v(xch.nn)={vdd/2}

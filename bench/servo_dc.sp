@@ -9,7 +9,8 @@ vdd vdd 0 {vsup}
 vss vss 0 0
 iref iref vss 1u
 riref iref vss 100meg
-xbias vdd vss iref vbp vbpc bias
+.include bench/pins.spice
+xbias vdd vss iref vbp vbpc pd bias
 
 * quiet vcm through 1 kohm, out stacked on it
 vcmq vcmq vss {vsup/2}
@@ -19,7 +20,7 @@ rout outq out 1k
 
 * servo under test, nn held at vcm through an ammeter
 vsupply vdd servo_vdd 0
-xservo servo_vdd vss vbp vbpc out vcm nn servo
+xservo servo_vdd vss vbp vbpc out vcm nn fast pd servo
 vhold nn vcm 0
 
 * leakage on nn, from copies of xmsource and xmsink held off

@@ -9,7 +9,8 @@ vdd vdd 0 {vsup}
 vss vss 0 0
 iref iref vss 1u
 riref iref vss 100meg
-xbias vdd vss iref vbp vbpc bias
+.include bench/pins.spice
+xbias vdd vss iref vbp vbpc pd bias
 
 * quiet vcm through 1 kohm, out steps 10 mV above it
 vcmq vcmq vss {vsup/2}
@@ -17,7 +18,7 @@ rcm vcmq vcm 1k
 vstep outq vcmq pwl(0 0 0.2m 0 0.3m 10m)
 rout outq out 1k
 
-xservo vdd vss vbp vbpc out vcm nn servo
+xservo vdd vss vbp vbpc out vcm nn fast pd servo
 
 * dda feedback-pair gate, taken as 2 pF
 xcgate nn vss cap_cmim w=36.5u l=36.5u

@@ -1,5 +1,6 @@
 dda and channel loop gains by tian's injection at out
 
+.include bench/pins.spice
 .include bench/supplies.spice
 .include bench/electrode.spice
 
@@ -8,19 +9,19 @@ dda and channel loop gains by tian's injection at out
 * which the break between the leaves would otherwise leave out
 ireff ireff vss 1u
 rireff ireff vss 100meg
-xbiasf vdd vss ireff vbpf vbpcf bias
-xddaf vdd vss vbpf vbpcf vcm vcm outf vcm x_follower vcm dda
+xbiasf vdd vss ireff vbpf vbpcf pd bias
+xddaf vdd vss vbpf vbpcf vcm vcm outf vcm x_follower vcm pd dda
 vinj_follower x_follower outf dc 0 ac 1
 iinj_follower 0 x_follower dc 0 ac 0
 cnextf outf vss 2.5p
 
 * channel, the blocks of channel.spice with the probe between the dda and out
-xbias vdd vss iref vbp vbpc bias
-xdda vdd vss vbp vbpc inp inn tap nn x_channel vcm dda
+xbias vdd vss iref vbp vbpc pd bias
+xdda vdd vss vbp vbpc inp inn tap nn x_channel vcm pd dda
 vinj_channel x_channel out dc 0 ac 1
 iinj_channel 0 x_channel dc 0 ac 0
 xfb out tap vcm vss feedback
-xservo vdd vss vbp vbpc out vcm nn servo
+xservo vdd vss vbp vbpc out vcm nn fast pd servo
 cnext out vss 2.5p
 xep vcm inp electrode
 xen vcm inn electrode

@@ -13,6 +13,7 @@ riref iref vss 100meg
 vcmq vcmq 0 dc {vdd/2} pwl(0 0 100u {vdd/2})
 rvcm vcmq vcm 1k
 
+.include bench/pins.spice
 .include bench/electrode.spice
 .include netlist/channel.spice
 
@@ -22,7 +23,7 @@ voffset sx sn dc {offsetv}
 vsp sp sx dc 0 ac 1 sin(0 100u 1k)
 xep sp inp electrode
 xen sn inn electrode
-xch vdd vss iref vcm inp inn out channel
+xch vdd vss iref vcm inp inn out fast pd channel
 cnext out vss 2p
 
 .nodeset v(out)={vdd/2} v(xch.nn)={vdd/2} v(sinkd)=0.75 v(iref)={vdd-1.2}
@@ -42,7 +43,7 @@ write startup.raw v(out) v(sp) v(sx)
 foreach offset 0 0.05 -0.05
   alterparam offsetv = $offset
   reset
-  tran 5u 100m uic
+  tran 5u 42m uic
   write startup.raw v(out) v(xch.nn) v(vdd)
 end
 .endc

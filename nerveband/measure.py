@@ -219,6 +219,47 @@ def settling_time(t, v, f_tone, t_step, tol_v, still_periods=5):
     return float(starts[outside[-1] + 1] - t_step)
 
 
+def time_within(t, v, t_start, level, tol_v, hold):
+    """Time after t_start from which v stays within tol_v of level, sample by sample.
+
+    The record must go on for at least hold seconds after that time, so one cut
+    before the end of the settling fails.
+    """
+    t = np.asarray(t, dtype=float)
+    v = np.asarray(v, dtype=float)
+    if t.ndim != 1 or t.shape != v.shape or not np.all(np.isfinite(v)):
+        raise MeasurementError("time and values must be finite 1-D arrays of one length")
+    after = t >= t_start
+    if np.count_nonzero(after) < 10:
+        raise MeasurementError(f"fewer than 10 samples after {t_start:g} s")
+    outside = np.flatnonzero(after & (np.abs(v - level) > tol_v))
+    settled = t_start if outside.size == 0 else None
+    if outside.size:
+        if outside[-1] == len(t) - 1:
+            raise MeasurementError(f"still {abs(v[-1] - level) * 1e3:.2f} mV from the level at the "
+                                   "end of the record")
+        settled = t[outside[-1] + 1]
+    if t[-1] - settled < hold:
+        raise MeasurementError(f"record ends {(t[-1] - settled) * 1e3:.2f} ms after settling, "
+                               f"needs {hold * 1e3:g} ms")
+    return float(settled - t_start)
+
+
+def level_time(t, v, f_tone, t_start, level, tol_v):
+    """Time after t_start from which the level under the tone stays within tol_v of level.
+
+    Resolution is one tone period, and the last period must be within.
+    """
+    starts, _, levels = _period_fits(t, v, f_tone, t_start)
+    outside = np.flatnonzero(np.abs(levels - level) > tol_v)
+    if outside.size == 0:
+        return 0.0
+    if outside[-1] == len(levels) - 1:
+        raise MeasurementError(f"level is {abs(levels[-1] - level) * 1e3:.2f} mV away in the "
+                               "last period")
+    return float(starts[outside[-1] + 1] - t_start)
+
+
 def worst(values, larger_is_worse=True):
     """The worst of several figures of one kind."""
     values = np.asarray(values, dtype=float).ravel()

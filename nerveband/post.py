@@ -11,8 +11,8 @@ import sys
 import numpy as np
 
 from .measure import (MeasurementError, corners, gain_db_at, integrated_noise, loop_crossings,
-                      output_swing, phase_margin, recovery_time, servo_transfer, settling_time,
-                      tian_loop_gain, worst)
+                      level_time, output_swing, phase_margin, recovery_time, servo_transfer,
+                      settling_time, tian_loop_gain, time_within, worst)
 from .blocks import noise_groups
 from .coupling import NetlistError
 from .rawfile import RawFileError, select_plots
@@ -307,9 +307,128 @@ def startup():
     tone_runs(plots, ("zero", "pos", "neg"), 0.0, reference, "ready")
 
 
+FAST_STEP_AT_S = 1e-3
+# the record must go on this long after out is within its band
+SETTLED_HOLD_S = 2e-3
+
+
+def fast_settle():
+    plots = open_run("fast_settle.raw")
+    release, *steps = plots_of(plots, "Transient Analysis", 3)
+    time, out = release["time"].real, release["v(out)"].real
+    rest_fast = out[0]
+    peak = np.abs(out - rest_fast).max()
+    rest = steps[0]["v(out)"].real[0]
+    figure("rest_fast_mv", (rest_fast - supply() / 2) * 1e3)
+    figure("rest_mv", (rest - supply() / 2) * 1e3)
+    figure("release_shift_mv", max(peak, abs(rest - rest_fast)) * 1e3)
+
+    settles = []
+    for run, label in zip(steps, ("pos", "neg")):
+        time, out = run["time"].real, run["v(out)"].real
+        seconds = time_within(time, out, FAST_STEP_AT_S, out[0], SETTLED_V, SETTLED_HOLD_S)
+        figure(f"settle_{label}_ms", seconds * 1e3)
+        settles.append(seconds)
+    figure("settle_ms", worst(settles) * 1e3)
+
+
+def servo_loop():
+    plots = open_run("servo_loop.raw")
+    check_rest(plots_of(plots, "Operating Point", 2))
+    runs = plots_of(plots, "AC Analysis", 4)
+    for mode, (voltage_run, current_run) in zip(("normal", "fast"), (runs[0:2], runs[2:4])):
+        gain = tian_loop_gain(voltage_run["v(x_servo)"], voltage_run["i(vinj_servo)"],
+                              current_run["v(x_servo)"], current_run["i(vinj_servo)"])
+        crossing, margin = least_margin_crossing(voltage_run["frequency"].real, gain)
+        figure(f"crossover_{mode}_hz", crossing)
+        figure(f"pm_{mode}_deg", margin)
+
+
+PD_START_S = 1e-3
+WAKE_S = 101e-3
+# read just before power-down and once the dda is back, before the servo has moved nn
+NN_BEFORE_S = 0.9e-3
+NN_AFTER_S = 101.1e-3
+PD_CURRENT_WINDOW_S = (91e-3, 101e-3)
+PD_SUPPLIES = ("vdd", "vcmq", "viref", "vpd", "vfast")
+
+
+def value_at(time, values, when):
+    if not time[0] <= when <= time[-1]:
+        raise BenchError(f"{when:g} s is outside the record")
+    return float(np.interp(when, time, values))
+
+
+def power_down():
+    plots = open_run("power_down.raw")
+    op_plot = plots_of(plots, "Operating Point", 1)[0]
+    check_rest([op_plot])
+    sweep = plots_of(plots, "AC Analysis", 1)[0]
+    reference = gain_db_at(sweep["frequency"].real, differential_gain(sweep), TONE_HZ)
+    run = plots_of(plots, "Transient Analysis", 1)[0]
+    time, out, nn = run["time"].real, run["v(out)"].real, run["v(xch.nn)"].real
+
+    window = (time >= PD_CURRENT_WINDOW_S[0]) & (time < PD_CURRENT_WINDOW_S[1])
+    if np.count_nonzero(window) < 10:
+        raise BenchError("fewer than 10 points in the power-down current window")
+    total = 0.0
+    for source in PD_SUPPLIES:
+        current = np.trapezoid(run[f"i({source})"].real[window], time[window]) / \
+            (time[window][-1] - time[window][0])
+        figure(f"pd_{source}_na", current * 1e9)
+        total += abs(current)
+    figure("pd_current_na", total * 1e9)
+
+    droop = value_at(time, nn, NN_AFTER_S) - value_at(time, nn, NN_BEFORE_S)
+    figure("nn_droop_mv", abs(droop) * 1e3)
+    figure("nn_droop_rate_mv_s", droop * 1e3 / (WAKE_S - PD_START_S))
+    figure("nn_in_pd_mv", (value_at(time, nn, WAKE_S - 0.1e-3) - value_at(time, nn, NN_BEFORE_S)) * 1e3)
+
+    figure("ac_gain_db", reference)
+    figure("wake_tone_ms", recovery_time(time, out, TONE_HZ, TONE_V, WAKE_S, reference) * 1e3)
+    figure("wake_settle_ms", level_time(time, out, TONE_HZ, WAKE_S, op_plot["v(out)"].real[0],
+                                        SETTLED_V) * 1e3)
+
+
+PD_RELEASE_S = 5e-3
+# supply current read over the last millisecond of each run and while pd holds the channel off
+CURRENT_WINDOW_S = 1e-3
+
+
+def mean_current(run, start, stop):
+    time = run["time"].real
+    window = (time >= start) & (time <= stop)
+    if np.count_nonzero(window) < 10:
+        raise BenchError(f"fewer than 10 points from {start:g} to {stop:g} s")
+    return -np.trapezoid(run["i(vdd)"].real[window], time[window]) / (time[window][-1] - time[window][0])
+
+
+def mode_startup():
+    plots = open_run("mode_startup.raw")
+    check_rest(plots_of(plots, "Operating Point", 1))
+    sweep = plots_of(plots, "AC Analysis", 1)[0]
+    reference = gain_db_at(sweep["frequency"].real, differential_gain(sweep), TONE_HZ)
+    floating, released = plots_of(plots, "Transient Analysis", 2)
+
+    end = floating["time"].real[-1]
+    last = floating["time"].real >= end - CURRENT_WINDOW_S
+    figure("floating_pin_max_v", max(floating["v(fast)"].real[last].max(),
+                                     floating["v(pd)"].real[last].max()))
+    figure("floating_supply_ua", mean_current(floating, end - CURRENT_WINDOW_S, end) * 1e6)
+    figure("floating_ready_ms", recovery_time(floating["time"].real, floating["v(out)"].real,
+                                              TONE_HZ, TONE_V, 0.0, reference) * 1e3)
+
+    end = released["time"].real[-1]
+    figure("held_supply_na", mean_current(released, PD_RELEASE_S - CURRENT_WINDOW_S,
+                                          PD_RELEASE_S) * 1e9)
+    figure("released_supply_ua", mean_current(released, end - CURRENT_WINDOW_S, end) * 1e6)
+    figure("released_ready_ms", recovery_time(released["time"].real, released["v(out)"].real,
+                                              TONE_HZ, TONE_V, PD_RELEASE_S, reference) * 1e3)
+
+
 BENCHES = {function.__name__: function for function in
            (ac, noise, stability, follower, offset, power, cmrr, psrr, step, startup,
-            dda_open_loop, headroom, servo_dc)}
+            dda_open_loop, headroom, servo_dc, fast_settle, servo_loop, power_down, mode_startup)}
 
 
 def main(argv):

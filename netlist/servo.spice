@@ -1,10 +1,39 @@
 * dc servo, gm on (vcm - out) divided 1:1120 into c_s
 
-.subckt servo vdd vss vbp vbpc out vcm nn
+.subckt servo vdd vss vbp vbpc out vcm nn fast pd
 
 * tail
 xmtail tail_s vbp vdd vdd sg13_hv_pmos w=1u l=2u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u  ; an eighth of the bias unit, about 140 nA
 xmtailc tail vbpc tail_s vdd sg13_hv_pmos w=1u l=1u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u  ; cascode matched to the bias branch
+
+* fast settle leg, fourteen tail units into the tail
+* Gm_s, range, slew and every mirror pole of the division chain scale by fifteen together,
+* so the output ratios, and with them out's resting level, stay as they are.
+* The leg is switched at its cascode's gate. A series switch let the leg's drain jump a volt
+* on release, which kicked vbpc by 35 mV through the cascode and out by 9 mV for a microsecond.
+xmfast tail_fs vbp vdd vdd sg13_hv_pmos w=14u l=2u ng=14 as=2.96p ad=2.66p ps=21.92u pd=19.32u  ; fourteen xmtail units
+xmfastc tail fast_gate tail_fs vdd sg13_hv_pmos w=14u l=1u ng=14 as=2.96p ad=2.66p ps=21.92u pd=19.32u  ; fourteen xmtailc units
+xmfaston fast_gate fast_b vbpc vdd sg13_hv_pmos w=1u l=1u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xmfastoff fast_gate fast_buf fast_slew vdd sg13_hv_pmos w=1u l=1u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xmfastslew fast_slew vbp vdd vdd sg13_hv_pmos w=1u l=10u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u  ; a fifth of a tail unit, so the leg turns off over microseconds
+
+* fast pin, two inverters and a keeper
+* the keeper holds a floating pin low and is off while the pin is driven high
+xmfastinvp fast_b fast vdd vdd sg13_hv_pmos w=1u l=1u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xmfastinvn fast_b fast vss vss sg13_hv_nmos w=1u l=1u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xmfastbufp fast_buf fast_b vdd vdd sg13_hv_pmos w=1u l=1u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xmfastbufn fast_buf fast_b vss vss sg13_hv_nmos w=1u l=1u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xmfastkeep fast fast_b vss vss sg13_hv_nmos w=1u l=20u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u  ; a few uA against the pin's driver
+xmfastcap vss fast vss vss sg13_hv_nmos w=4u l=4u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u  ; pin capacitance to vss, so a floating pin powers up low
+
+* power-down
+* psense to vdd and nsink to vss turn the output devices off, so c_s holds nn, and out is held
+* at vcm, so no current flows in the divider
+xmpdinvp pd_b pd vdd vdd sg13_hv_pmos w=1u l=1u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xmpdinvn pd_b pd vss vss sg13_hv_nmos w=1u l=1u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xmpsenseoff psense pd_b vdd vdd sg13_hv_pmos w=1u l=1u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xmnsinkoff nsink pd vss vss sg13_hv_nmos w=1u l=1u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xmouthold out pd vcm vss sg13_hv_nmos w=2u l=1u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
 
 * input pair in its own well on tail
 xmref dref vcm tail tail sg13_hv_pmos w=20u l=10u ng=4 as=6.8p ad=3.8p ps=42.7u pd=21.5u  ; moderate inversion, i/gm about 50 mV for about 130 pA of output range

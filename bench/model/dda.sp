@@ -7,13 +7,14 @@ vss vss 0 0
 * follower at full feedback into the 2 pF load, broken at out for tian's injection
 iref1 iref1 vss 1u
 riref1 iref1 vss 100meg
-xbias1 vdd vss iref1 vbp1 vbpc1 bias
+.include bench/pins.spice
+xbias1 vdd vss iref1 vbp1 vbpc1 pd bias
 vq1 q1 vss {vsup/2}
 rq1 q1 vcm1 1k
 vin pp vcm1 dc 0 ac 0
 * nn follows pp down, as the servo holds it in the channel, so out stays at vcm
 enn nn vcm1 pp vcm1 -1
-xfol vdd vss vbp1 vbpc1 pp vcm1 fout nn fdrv vcm1 dda
+xfol vdd vss vbp1 vbpc1 pp vcm1 fout nn fdrv vcm1 pd dda
 vinj fout fdrv dc 0 ac 1
 iinj vss fout dc 0 ac 0
 cfol fout vss 2p
@@ -21,11 +22,11 @@ cfol fout vss 2p
 * channel configuration with nn held at vcm through an ammeter, for the swing and the feed from out into nn
 iref2 iref2 vss 1u
 riref2 iref2 vss 100meg
-xbias2 vdd vss iref2 vbp2 vbpc2 bias
+xbias2 vdd vss iref2 vbp2 vbpc2 pd bias
 vq2 q2 vss {vsup/2}
 rq2 q2 vcm2 1k
 vsw sp vcm2 dc 0
-xsw vdd vss vbp2 vbpc2 sp vcm2 tap nnsw sout vcm2 dda
+xsw vdd vss vbp2 vbpc2 sp vcm2 tap nnsw sout vcm2 pd dda
 vnnsw nnsw vcm2 dc 0 ac 0
 xfb sout tap vcm2 vss feedback
 csw sout vss 2p

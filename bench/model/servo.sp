@@ -9,7 +9,8 @@ vdd vdd 0 {vsup}
 vss vss 0 0
 iref iref vss 1u
 riref iref vss 100meg
-xbias vdd vss iref vbp vbpc bias
+.include bench/pins.spice
+xbias vdd vss iref vbp vbpc pd bias
 
 * quiet vcm through 1 kohm, out stacked on it
 vcmq vcmq vss {vsup/2}
@@ -18,7 +19,7 @@ vdiff outq vcmq dc 0 ac 0
 rout outq out 1k
 
 * nn held at vcm through an ammeter, its current copied to a voltage for .noise
-xservo vdd vss vbp vbpc out vcm nn servo
+xservo vdd vss vbp vbpc out vcm nn fast pd servo
 vhold nn vcm dc 0 ac 0
 hsense sense vss vhold 1
 
