@@ -108,3 +108,4 @@ layout:
 	  tmp=$$(mktemp -d) && TMPDIR=$$tmp $(KLAYOUT) -r layout/$$cell.py; status=$$?; rm -rf "$$tmp"; \
 	  [ $$status -eq 0 ] || exit 1; \
 	done
+	$(PYTHON) layout/lef.py build/gds/channel.gds build/lef/channel.lef
