@@ -9,7 +9,7 @@ BLOCK_BENCHES := bias first_stage dda_open_loop headroom servo_dc servo_sign
 CELLS := dda bias feedback servo channel
 JOBS := $(shell nproc)
 
-.PHONY: setup tt blocks crossings curves thd noise-record test pytest layout lu-b coupling signoff release pending
+.PHONY: setup tt blocks crossings mismatch curves thd noise-record test pytest layout lu-b coupling signoff release pending
 
 # a venv of its own, because an externally managed python refuses pip
 setup: $(VENV)/.installed
@@ -46,6 +46,12 @@ crossings: setup layout
 	$(PYTHON) crossings/table.py build/crossings/signoff/spec/values.csv build/crossings/blocks.log \
 	  > build/crossings/table.rst || status=1; \
 	exit $$status
+
+# gain, gain drop and cmrr over 100 mismatch samples at each of the three corners, which ci
+# takes with ten at tt
+mismatch: setup layout
+	signoff sim signoff/channel.toml ac offset cmrr --corner tt,slow,fast --samples 100 -j $(JOBS) \
+	  --out build/mismatch 2>&1 | tee build/mismatch.log; exit $${PIPESTATUS[0]}
 
 # datasheet pictures in doc/: ac at the three corners, noise, step and startup at tt, the drawn dda
 curves: setup layout

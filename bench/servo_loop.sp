@@ -21,6 +21,18 @@ cnext out vss 2.5p
 xep vcm inp electrode
 xen vcm inn electrode
 
+* copies of the off leg's cascode and of one tail unit, set to the servo's node voltages
+* after the operating point, because device currents inside an extracted cell cannot be read
+vcopy_gate copy_gate vss {vdd}
+vcopy_source copy_source vss {vdd}
+vcopy_drain copy_drain vss {vdd/2}
+xcopy_leg copy_drain copy_gate copy_source vdd sg13_hv_pmos w=14u l=1u ng=14 as=2.96p ad=2.66p ps=21.92u pd=19.32u
+vcopy_tail_gate copy_tail_gate vss {vdd}
+vcopy_tail_cgate copy_tail_cgate vss {vdd}
+vcopy_tail_drain copy_tail_drain vss {vdd/2}
+xcopy_tail copy_tail_mid copy_tail_gate vdd vdd sg13_hv_pmos w=1u l=2u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xcopy_tailc copy_tail_drain copy_tail_cgate copy_tail_mid vdd sg13_hv_pmos w=1u l=1u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+
 .nodeset v(out)={vdd/2} v(nn)={vdd/2} v(x_servo)={vdd/2}
 .nodeset v(vbp)={vdd-0.76} v(vbpc)={vdd-1.07} v(tap)={vdd/2}
 .nodeset v(xdda.o1)=0.66 v(xdda.o1x)=1.05
@@ -38,6 +50,25 @@ xen vcm inn electrode
 
 .control
 set num_threads=1
+
+* the off leg's leakage into the tail, against the tail's own current
+op
+let leg_gate = v(xservo.fast_gate)
+let leg_source = v(xservo.tail_fs)
+let leg_drain = v(xservo.tail)
+let tail_gate = v(vbp)
+let tail_cgate = v(vbpc)
+alter vcopy_gate dc = leg_gate
+alter vcopy_source dc = leg_source
+alter vcopy_drain dc = leg_drain
+alter vcopy_tail_gate dc = tail_gate
+alter vcopy_tail_cgate dc = tail_cgate
+alter vcopy_tail_drain dc = leg_drain
+op
+let leak_pa = i(vcopy_drain) * 1e12
+let tail_na = i(vcopy_tail_drain) * 1e9
+echo "leg_leak_pa = $&leak_pa"
+echo "tail_na = $&tail_na"
 foreach level 0 1
   alterparam fast_level = $level
   reset
