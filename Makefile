@@ -53,11 +53,12 @@ mismatch: setup layout
 	signoff sim signoff/channel.toml ac offset cmrr --corner tt,slow,fast --samples 100 -j $(JOBS) \
 	  --out build/mismatch 2>&1 | tee build/mismatch.log; exit $${PIPESTATUS[0]}
 
-# datasheet pictures in doc/: ac at the three corners, noise, step and startup at tt, the drawn dda
+# datasheet pictures in doc/: ac at the three corners, noise, step, startup and a step with fast
+# settle at tt, the drawn dda and the tile
 curves: setup layout
 	rm -rf build/curves
 	signoff sim signoff/channel.toml ac --corner tt,slow,fast --samples 0 -j 2 --out build/curves/ac
-	signoff sim signoff/channel.toml noise step startup --corner tt --samples 0 -j 2 --out build/curves/tt
+	signoff sim signoff/channel.toml noise step startup fast_settle --corner tt --samples 0 -j 2 --out build/curves/tt
 	$(PYTHON) -m nerveband.curves build/curves
 
 # the model's long records, which ci does not run

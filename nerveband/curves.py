@@ -2,7 +2,7 @@
 
 Run from the project's root as `build/venv/bin/python -m nerveband.curves RUNDIR`, where
 RUNDIR holds the --out folders of the ac bench at tt, slow and fast and of the noise,
-step and startup benches at tt.
+step, startup and fast_settle benches at tt.
 """
 import os
 import struct
@@ -20,7 +20,8 @@ import numpy as np
 
 from .blocks import noise_groups
 from .coupling import NetlistError
-from .post import BenchError, device_totals, differential_gain, plots_of
+from .post import (FAST_STEP_AT_S, SETTLED_V, STEP_AT_S, BenchError, device_totals,
+                   differential_gain, plots_of)
 from .rawfile import RawFileError
 from .spicelog import open_run
 
@@ -181,6 +182,30 @@ def draw_step_startup(rundir):
     return figure, "step and startup benches of signoff/channel.toml at tt", [step_folder, startup_folder]
 
 
+def draw_fast_step(rundir):
+    step_folder = run_folder(rundir, "step", "tt")
+    fast_folder = run_folder(rundir, "fast_settle", "tt")
+
+    # the +50 mV runs: the step bench's first, and fast_settle's second after its release run
+    step_run = plots_of(open_run("step.raw", step_folder), "Transient Analysis", 2)[0]
+    fast_run = plots_of(open_run("fast_settle.raw", fast_folder), "Transient Analysis", 3)[1]
+
+    figure, axes = plt.subplots(figsize=SIZE_IN, layout="constrained")
+    for run, step_at_s, label in ((step_run, STEP_AT_S, "fast low, under the 1 kHz tone"),
+                                  (fast_run, FAST_STEP_AT_S, "fast high for 2 ms from the step")):
+        time = trace(run, "time").real
+        out = trace(run, "v(out)").real
+        shown = time >= step_at_s - 1e-3
+        axes.plot((time[shown] - step_at_s) * 1e3, (out[shown] - out[0]) * 1e3, lw=1.0, label=label)
+    axes.axhspan(-SETTLED_V * 1e3, SETTLED_V * 1e3, color="0.5", alpha=0.15, lw=0,
+                 label=f"within {SETTLED_V * 1e3:g} mV of rest")
+    axes.set_xlabel("time from the +50 mV electrode step (ms)")
+    axes.set_ylabel("out - rest (mV)")
+    axes.grid(True, color="0.9")
+    axes.legend(loc="upper right")
+    return figure, "step and fast_settle benches of signoff/channel.toml at tt", [step_folder, fast_folder]
+
+
 def add_text(path, key, value):
     """Insert a tEXt chunk after IHDR, because KLayout writes only its own."""
     data = path.read_bytes()
@@ -243,7 +268,8 @@ def main(argv):
         commit = git_commit()
         pictures = {"ac_corners.png": draw_ac(rundir),
                     "noise_density.png": draw_noise(rundir),
-                    "step_startup.png": draw_step_startup(rundir)}
+                    "step_startup.png": draw_step_startup(rundir),
+                    "fast_step.png": draw_fast_step(rundir)}
         for name, cell in LAYOUTS.items():
             draw_layout(DOC / name, commit, cell)
     except (CurveError, BenchError, NetlistError, RawFileError) as error:
