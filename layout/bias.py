@@ -52,6 +52,28 @@ def pmos(l, x, y):
     return source, drain, gate
 
 
+def switch(kind, w, l, x, y, gate_x=None):
+    """Single-finger device with one poly contact below its active, on a pad narrow
+    enough for a strip to pass beside it; returns the two strips and the gate pad."""
+    shapes = place(kind, {"w": w, "l": l, "ng": "1"}, x, y)
+    left, right = [box for box in shapes("Metal1") if box.height() > 0.5]
+    finger = [box for box in shapes("GatPoly") if box.height() > 0.5][0]
+    if gate_x is None:
+        gate_x = finger.center().x
+    rect("GatPoly", gate_x - 0.3, y - 1.0, gate_x + 0.3, finger.bottom)
+    square("Cont", gate_x, y - 0.8, 0.16)
+    gate = kdb.DBox(gate_x - 0.25, y - 1.1, gate_x + 0.25, y - 0.6)
+    rect("Metal1", gate.left, gate.bottom, gate.right, gate.top)
+    return left, right, gate
+
+
+def down(box, level):
+    """Metal1 from a strip or gate pad down to a via on a Metal2 bus."""
+    x = box.center().x
+    rect("Metal1", min(x - PAD / 2, box.left), level, max(x + PAD / 2, box.right), box.bottom)
+    via1(x, level)
+
+
 def resistor(length, x, y):
     """Horizontal rppd from x, 1 um high from y; returns its left and right heads."""
     shapes = place("rppd", {"w": "1u", "l": f"{length}u", "b": "0"}, x + length, y, 1)
@@ -79,11 +101,10 @@ for lower in range(SEGMENTS - 1):
 vbpc_head = segments[0][0]
 vbp_head = segments[-1][0]
 
-# pin resistor, iref on the left head and vbpc on the right
+# pin resistor, iref_sw on the left head and vbpc on the right
 
-iref_head, pin_head = resistor(8, 2.0, 3.0)
-via1(iref_head.center().x, iref_head.center().y)
-stub("iref", iref_head.center().x, iref_head.center().y)
+switch_head, pin_head = resistor(8, 2.0, 3.0)
+via1(switch_head.center().x, switch_head.center().y)
 
 # reference pair, xmref on the left and its cascode beside it in one vdd well
 
@@ -123,5 +144,65 @@ rect("Metal1", pin_head.left, vbpc_y - 0.2, vbpc_head.right, vbpc_y + 0.2)
 rect("Metal1", cas_gate.center().x - 0.2, vbpc_y - 0.2, cas_gate.center().x + 0.2, cas_gate.top)
 via1(17.8, vbpc_y)
 stub("vbpc", 17.8, vbpc_y)
+
+# power-down devices in a band under the substrate tie, pmos on the left in one vdd well
+
+pmos_y = -3.0
+nmos_y = -5.0
+pd_bus = -6.8
+pd_b_bus = -7.6
+well_tap_y = -9.3
+
+iref_drain, iref_sw_source, iref_gate = switch("pmosHV", "2u", "1u", 1.59, pmos_y)
+inv_source, inv_drain, inv_gate = switch("pmosHV", "1u", "1u", 4.2, pmos_y)
+vbp_source, vbp_drain, vbp_gate = switch("pmosHV", "1u", "1u", vbp_x - 1.53, pmos_y)
+vbpc_drain, vbpc_source, vbpc_gate = switch("pmosHV", "1u", "1u", 17.65, pmos_y)
+tap("ntap1", 1.5, well_tap_y, 18.0)
+rect("NWell", 0.97, well_tap_y - 0.24, 19.95, -0.38)
+
+nmos_x = 20.6
+ninv_source, ninv_drain, ninv_gate = switch("nmosHV", "1u", "1u", nmos_x, nmos_y)
+cap_left, cap_right, cap_gate = switch("nmosHV", "4u", "4u", nmos_x + 2.6, nmos_y)
+keep_drain, keep_source, keep_gate = switch("nmosHV", "1u", "20u", nmos_x + 7.9, nmos_y,
+                                            gate_x=nmos_x + 9.4)
+rect("ThickGateOx", 0.97, nmos_y - 0.52, keep_source.right + 0.34, -0.38)
+
+# nmos sources up to the substrate tie, pmos sources down to the well tie
+for strip in (ninv_source, cap_left, cap_right, keep_source):
+    rect("Metal1", strip.left, strip.top, strip.right, 0.5)
+for strip in (inv_source, vbp_source, vbpc_source):
+    rect("Metal1", strip.left, well_tap_y + 0.5, strip.right, strip.bottom)
+
+# pd and pd_b on two Metal2 buses under the devices
+for box in (iref_gate, inv_gate, ninv_gate, cap_gate, keep_drain):
+    down(box, pd_bus)
+for box in (inv_drain, vbp_gate, vbpc_gate, ninv_drain, keep_gate):
+    down(box, pd_b_bus)
+rect("Metal2", iref_gate.center().x, pd_bus - PAD / 2, keep_drain.center().x, pd_bus + PAD / 2)
+rect("Metal2", inv_drain.center().x, pd_b_bus - PAD / 2, keep_gate.center().x, pd_b_bus + PAD / 2)
+stub("pd", 7.5, pd_bus)
+
+# switch and pull-up drains up past the substrate tie
+for strip in (iref_drain, iref_sw_source, vbp_drain, vbpc_drain):
+    rect("Metal1", strip.left, strip.top, strip.right, strip.top + 0.3)
+    if strip is not iref_drain:
+        via1(strip.center().x, strip.top + 0.3)
+
+# the switch sits 20 nm right of the iref stub, so that its well stays inside the tie's left edge
+iref_x = switch_head.center().x
+via1(iref_x, iref_drain.top + 0.3)
+stub("iref", iref_x, iref_drain.top + 0.3)
+
+switch_x = iref_sw_source.center().x
+head_y = switch_head.center().y
+rect("Metal2", switch_x - PAD / 2, iref_sw_source.top + 0.3, switch_x + PAD / 2, head_y)
+rect("Metal2", iref_x, head_y - PAD / 2, switch_x + PAD / 2, head_y + PAD / 2)
+rect("Metal2", vbp_x - PAD / 2, vbp_drain.top + 0.3, vbp_x + PAD / 2, ref_gate.center().y)
+rect("Metal2", 17.8 - PAD / 2, vbpc_drain.top + 0.3, 17.8 + PAD / 2, vbpc_y)
+
+# vdd from the well tie up to the reference pair's tie on Metal3
+via1(11.5, well_tap_y + 0.5)
+square("Via2", 11.5, well_tap_y + 0.5, CUT)
+rect("Metal3", 11.5 - PAD / 2, well_tap_y + 0.5 - PAD / 2, 11.5 + PAD / 2, 17.0)
 
 drawing.write(OUTPUT)

@@ -18,14 +18,14 @@ PAD = 0.39
 CUT = 0.19
 GAP = 1.0
 
-PORTS = ["vdd", "vss", "vbp", "vbpc", "pp", "pn", "np", "nn", "out", "sh"]
+PORTS = ["vdd", "vss", "vbp", "vbpc", "pp", "pn", "np", "nn", "out", "sh", "pd"]
 
 # nn takes the outer spine, beside sh. In the channel it is a servo node of about 47 pF, and a few
 # fF from out or np close a positive loop through the dda that flips the loop gain's sign at low frequency.
 SPINES = ["nn", "sh", "vss", "pp", "pn", "vdd", "vbp", "vbpc", "np", "out", "o1", "o1x", "spa", "sna", "spb",
-          "snb", "tail_a", "tail_b"]
+          "snb", "tail_a", "tail_b", "pd"]
 SPINE_X = {net: 0.6 + index * PITCH for index, net in enumerate(SPINES)}
-LEFT = 0.6 + len(SPINES) * PITCH + 2.0
+LEFT = SPINE_X[SPINES[-1]] + 2.0
 
 
 # tracks
@@ -130,11 +130,26 @@ start = x
 for gate, source, drain in [("load_gate", "vss_n", "ldx"), ("load_gate", "ldx", "o1x_n"),
                             ("load_gate", "ldo", "o1_n"), ("load_gate", "vss_n", "ldo")]:
     x = mos("nmosHV", "8u", "10u", 1, x, base, gate, source, drain, 1.4)
+driver_x = x
 x = mos("nmosHV", "28u", "1u", 2, x, base, "driver_gate", "vss_n", "out_n", 1.4)
 tap("ptap1", start - 1.0, 0.0, x - start + 1.0)
 tap("ptap1", start - 1.0, 19.3, x - start + 1.0)
 pin("vss_low", start)
 pin("vss_high", start)
+
+# power-down switch on o1, over the output-side load next to the driver
+track("pd", "pd", 14.0)
+off_y = 15.6
+shapes = place("nmosHV", {"w": "1u", "l": "1u", "ng": "1"}, driver_x - 3.7, off_y)
+off_source, off_drain = [box for box in shapes("Metal1") if box.height() > 0.5]
+off_gate = [box for box in shapes("GatPoly") if box.height() > 0.5][0].center().x
+rect("GatPoly", off_gate - 0.3, off_y - 1.0, off_gate + 0.3, off_y)
+square("Cont", off_gate, off_y - 0.8, 0.16)
+rect("Metal1", off_gate - 0.25, tracks["pd"]["y"], off_gate + 0.25, off_y - 0.6)
+pin("pd", off_gate)
+rect("Metal1", off_source.left, off_source.top, off_source.right, 19.8)
+rect("Metal1", off_drain.left, off_drain.top, off_drain.right, off_y + 1.5)
+pin("o1_n", off_drain.center().x, off_y + 1.5)
 
 # rz as three equal segments in series, linked at alternate ends
 rz_length = 66.67
