@@ -55,14 +55,18 @@ xmdref dref dref vss vss sg13_hv_nmos w=32u l=10u ng=32 as=7.28p ad=6.08p ps=54.
 xmdsense dsense dsense vss vss sg13_hv_nmos w=32u l=10u ng=32 as=7.28p ad=6.08p ps=54.6u pd=44.2u  ; matches xmdref
 
 * source path, 1:80 then 1:14
+* the 1:14 pairs are 30 um long, because their mismatch times the idle current over Gm_s sets
+* out's rest, which moves when fast settle scales the current by fifteen and Gm_s by under seven.
+* At 10 um one sample in ten moved out by 7 mV when fast fell. Their pole near 3 kHz adds 0.14 dB
+* of gain at 1 kHz.
 * five two-finger devices in series against 32 in parallel give 1:80 with no internal node at pA
 xmdivsense_1 divsense_1 dsense vss vss sg13_hv_nmos w=2u l=10u ng=2 as=0.68p ad=0.38p ps=5.36u pd=2.76u
 xmdivsense_2 divsense_2 dsense divsense_1 vss sg13_hv_nmos w=2u l=10u ng=2 as=0.68p ad=0.38p ps=5.36u pd=2.76u
 xmdivsense_3 divsense_3 dsense divsense_2 vss sg13_hv_nmos w=2u l=10u ng=2 as=0.68p ad=0.38p ps=5.36u pd=2.76u
 xmdivsense_4 divsense_4 dsense divsense_3 vss sg13_hv_nmos w=2u l=10u ng=2 as=0.68p ad=0.38p ps=5.36u pd=2.76u
 xmdivsense_5 psense dsense divsense_4 vss sg13_hv_nmos w=2u l=10u ng=2 as=0.68p ad=0.38p ps=5.36u pd=2.76u
-xmpsense psense psense vdd vdd sg13_hv_pmos w=28u l=10u ng=28 as=5.92p ad=5.32p ps=43.8u pd=38.6u  ; about 1 nA
-xmsource nn psense vdd vdd sg13_hv_pmos w=2u l=10u ng=2 as=0.68p ad=0.38p ps=5.36u pd=2.76u  ; two fingers keep the psense pole near 9 kHz
+xmpsense psense psense vdd vdd sg13_hv_pmos w=28u l=30u ng=28 as=5.92p ad=5.32p ps=43.8u pd=38.6u  ; about 1 nA
+xmsource nn psense vdd vdd sg13_hv_pmos w=2u l=30u ng=2 as=0.68p ad=0.38p ps=5.36u pd=2.76u  ; two fingers keep the feed into nn small, 30 um long for the 1:14 match
 
 * sink path, folded at full current, then the same 1:80 and 1:14
 xmcopy pref dref vss vss sg13_hv_nmos w=31u l=10u ng=31 as=6.94p ad=6.04p ps=51.9u pd=44.1u  ; 31 fingers against 32 cancel its channel-length modulation at about 2.7 V of drain
@@ -72,8 +76,8 @@ xmdivref_2 divref_2 pref divref_1 vdd sg13_hv_pmos w=2u l=10u ng=2 as=0.68p ad=0
 xmdivref_3 divref_3 pref divref_2 vdd sg13_hv_pmos w=2u l=10u ng=2 as=0.68p ad=0.38p ps=5.36u pd=2.76u
 xmdivref_4 divref_4 pref divref_3 vdd sg13_hv_pmos w=2u l=10u ng=2 as=0.68p ad=0.38p ps=5.36u pd=2.76u
 xmdivref_5 nsink pref divref_4 vdd sg13_hv_pmos w=2u l=10u ng=2 as=0.68p ad=0.38p ps=5.36u pd=2.76u
-xmnsink nsink nsink vss vss sg13_hv_nmos w=28u l=10u ng=28 as=5.62p ad=5.62p ps=41.2u pd=41.2u  ; about 1 nA
-xmsink nn nsink vss vss sg13_hv_nmos w=2u l=10u ng=2 as=0.68p ad=0.38p ps=5.36u pd=2.76u  ; two fingers keep the nsink pole near 9 kHz
+xmnsink nsink nsink vss vss sg13_hv_nmos w=28u l=30u ng=28 as=5.62p ad=5.62p ps=41.2u pd=41.2u  ; about 1 nA
+xmsink nn nsink vss vss sg13_hv_nmos w=2u l=30u ng=2 as=0.68p ad=0.38p ps=5.36u pd=2.76u  ; matches xmsource
 
 * c_s, six 7.5 pF units
 * top plates go on vcm, so that the 55 mOhm series resistor of the cap_cmim model sits on a driven node. With top plates on nn, every unit hung a floating node on nn, and the channel's operating point fell back to a transient in some mismatch samples.
