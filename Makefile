@@ -9,7 +9,7 @@ BLOCK_BENCHES := bias first_stage dda_open_loop headroom servo_dc servo_sign
 CELLS := dda bias feedback servo channel
 JOBS := $(shell nproc)
 
-.PHONY: setup tt blocks crossings curves thd noise-record test pytest layout lu-b coupling signoff release pending
+.PHONY: setup tt blocks crossings curves thd noise-record step-train test pytest layout lu-b coupling signoff release pending
 
 # a venv of its own, because an externally managed python refuses pip
 setup: $(VENV)/.installed
@@ -66,6 +66,11 @@ noise-record: setup layout
 	signoff sim signoff/channel.toml model noise --corner $(RECORD_CORNERS) --samples 0 -j 2 \
 	  --out build/records/noise
 	$(PYTHON) -m nerveband.records noise build/records/noise --corner $(RECORD_CORNERS)
+
+step-train: setup layout
+	signoff sim signoff/channel.toml model --corner $(RECORD_CORNERS) --samples 0 -j 2 \
+	  --out build/records/step_train
+	$(PYTHON) -m nerveband.records step-train build/records/step_train --corner $(RECORD_CORNERS)
 
 pytest: setup
 	$(PYTHON) -m pytest -q tests

@@ -1,4 +1,5 @@
 import math
+from collections import namedtuple
 from dataclasses import dataclass, fields
 
 import numpy as np
@@ -43,6 +44,12 @@ class Parameters:
     c_s: float               # F
     g_nn: float              # conductance at nn, S
 
+    # servo with fast settle asserted
+    gm_s_fast: float         # S
+    f_gm_fast: float         # Hz
+    i_source_fast: float     # A
+    i_sink_fast: float       # A
+
     # noise, on one frequency grid
     temp_c: float
     noise_hz: tuple
@@ -79,7 +86,8 @@ class Parameters:
 
     def check(self):
         positive = ("inv_beta", "f_p", "a0", "f_p1", "f_p2", "pair_ratio", "gm_s", "f_gm",
-                    "i_source", "i_sink", "c_s")
+                    "i_source", "i_sink", "c_s", "gm_s_fast", "f_gm_fast", "i_source_fast",
+                    "i_sink_fast")
         for name in positive:
             if getattr(self, name) <= 0:
                 raise ModelError(f"{name} must be positive, is {getattr(self, name):g}")
@@ -107,10 +115,21 @@ def dda_gain(p, f):
     return p.a0 / ((1 + 1j * f / p.f_p1) * (1 + 1j * f / p.f_p2))
 
 
-def servo_feedback(p, f):
+ServoSet = namedtuple("ServoSet", "gm_s f_gm i_source i_sink")
+
+
+def servo_set(p, fast=False):
+    """The servo's transconductance, its pole and its output range, with the fast pin low or high."""
+    if fast:
+        return ServoSet(p.gm_s_fast, p.f_gm_fast, p.i_source_fast, p.i_sink_fast)
+    return ServoSet(p.gm_s, p.f_gm, p.i_source, p.i_sink)
+
+
+def servo_feedback(p, f, fast=False):
     """Fall of nn per volt of out: gm_s, less the dda's feed from out, into c_s and the pin."""
+    servo = servo_set(p, fast)
     s = 2j * math.pi * f
-    return (p.gm_s / (1 + s / (2 * math.pi * p.f_gm)) - s * p.c_nn_out) / \
+    return (servo.gm_s / (1 + s / (2 * math.pi * servo.f_gm)) - s * p.c_nn_out) / \
         (s * (p.c_s + p.c_nn) + p.g_nn)
 
 
@@ -118,9 +137,9 @@ def loop_gain(p, f):
     return dda_gain(p, f) * beta(p, f)
 
 
-def closed_loop(p, f):
+def closed_loop(p, f, fast=False):
     """out over the electrode voltage, out = A (k vin - (tap - nn))."""
-    return p.pair_ratio / (beta(p, f) + servo_feedback(p, f) + 1 / dda_gain(p, f))
+    return p.pair_ratio / (beta(p, f) + servo_feedback(p, f, fast) + 1 / dda_gain(p, f))
 
 
 def gain_error(p, f):
@@ -129,13 +148,13 @@ def gain_error(p, f):
     return abs(1 - loop / (1 + loop))
 
 
-def band(p):
+def band(p, fast=False):
     """(f_low, f_high) of closed_loop."""
-    return corners(SWEEP_HZ, closed_loop(p, SWEEP_HZ))
+    return corners(SWEEP_HZ, closed_loop(p, SWEEP_HZ, fast))
 
 
-def gain_db(p, f=1e3):
-    return gain_db_at(SWEEP_HZ, closed_loop(p, SWEEP_HZ), f)
+def gain_db(p, f=1e3, fast=False):
+    return gain_db_at(SWEEP_HZ, closed_loop(p, SWEEP_HZ, fast), f)
 
 
 # closed forms, with the dda ideal
@@ -193,14 +212,25 @@ def pair_transfer(p, v):
     return np.polynomial.polynomial.polyval(v, p.pair_poly)
 
 
-def servo_current(p, v_out):
-    """Current into nn for out - vcm, a tanh on each side with gm_s at rest."""
-    v = v_out - p.v_rest
-    limit = p.i_sink if v > 0 else p.i_source
-    return -limit * math.tanh(p.gm_s * v / limit)
+def servo_current(servo, v):
+    """Current into nn for out v above its rest level, a tanh on each side with gm_s at rest."""
+    limit = servo.i_sink if v > 0 else servo.i_source
+    return -limit * math.tanh(servo.gm_s * v / limit)
 
 
-def transient(p, t, v_in, linear=False):
+def fast_states(t, fast):
+    """The fast pin's state at each time, from None (low throughout), an array or a function of t."""
+    if fast is None:
+        return np.zeros(len(t), dtype=bool)
+    states = np.asarray(fast(t) if callable(fast) else fast)
+    if states.shape != t.shape:
+        raise ModelError(f"fast has {states.size} states for {len(t)} times")
+    if not np.all((states == 0) | (states == 1)):
+        raise ModelError("fast must be low or high (0 or 1, False or True) at every time")
+    return states.astype(bool)
+
+
+def transient(p, t, v_in, linear=False, fast=None):
     """(out, nn) about vcm for an electrode voltage v_in on the uniform time grid t, from rest.
 
     The dda is taken at its dc gain, which leaves out its loop gain's fall over the band. At tt
@@ -208,7 +238,9 @@ def transient(p, t, v_in, linear=False):
     5 kHz. The divider's state steps exactly for its input held at the step's mean, and the
     servo's, whose time constant is ms, steps explicitly. The conductance at nn is left out,
     since it is under a thousandth of gm_s. With linear set, the pair transfer, the swing and
-    the servo are linear.
+    the servo are linear. fast gives the fast pin's state at each time (see fast_states()), and
+    the servo takes its fast set of gm_s, f_gm and output range while it is high. The current in
+    the servo's mirror chain carries over a change of state.
     """
     t = np.asarray(t, dtype=float)
     v_in = np.asarray(v_in, dtype=float)
@@ -217,6 +249,7 @@ def transient(p, t, v_in, linear=False):
     dt = t[1] - t[0]
     if dt <= 0 or not np.allclose(np.diff(t), dt, rtol=1e-6):
         raise ModelError("time must rise in equal steps")
+    states = fast_states(t, fast).tolist()
 
     if linear:
         drive = p.pair_poly[0] + p.pair_ratio * v_in
@@ -242,7 +275,8 @@ def transient(p, t, v_in, linear=False):
     decay_clipped = 1 / tau_1 + 1 / tau_2
     hold_clipped = math.exp(-decay_clipped * dt)
     gain_clipped = 1 / tau_1 / decay_clipped * (1 - hold_clipped)
-    lag = 1 - math.exp(-2 * math.pi * p.f_gm * dt)
+    servos = {state: servo_set(p, state) for state in (False, True)}
+    lags = {state: 1 - math.exp(-2 * math.pi * servo.f_gm * dt) for state, servo in servos.items()}
     feed = p.c_nn_out / (p.c_s + p.c_nn)
     current = 0.0
     x = drive[0] + nn
@@ -257,10 +291,11 @@ def transient(p, t, v_in, linear=False):
         across = across_new
         outs[index] = out
         nns[index] = nn
+        servo = servos[states[index]]
         if linear:
-            target = -p.gm_s * (out - p.v_rest)
+            target = -servo.gm_s * (out - p.v_rest)
         else:
-            target = servo_current(p, out)
-        current += lag * (target - current)
+            target = servo_current(servo, out - p.v_rest)
+        current += lags[states[index]] * (target - current)
         nn += dt * current / (p.c_s + p.c_nn) + feed * (out - previous)
     return outs, nns

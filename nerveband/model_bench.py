@@ -1,4 +1,5 @@
-"""The model bench: block simulations, the model's fit, and the channel's own ac and noise.
+"""The model bench: block simulations, the model's fit, and the channel's own ac, noise and fast
+settling.
 
 Run by signoff as a command bench, with SIGNOFF_HEADER, SIGNOFF_NETLIST, SIGNOFF_DIR and
 SIGNOFF_TEMP set. Writes model.json, the fitted parameters, into SIGNOFF_DIR.
@@ -15,19 +16,25 @@ import numpy as np
 
 from . import model
 from .measure import (MeasurementError, corners, gain_db_at, loop_crossings, output_swing,
-                      servo_transfer, settling_time)
-from .post import (SETTLED_V, STEP_AT_S, TONE_HZ, TONE_V, BenchError, differential_gain,
-                   input_density_at, joined_sweep, loop_gain, plots_of)
+                      servo_transfer, settling_time, time_within, worst)
+from .post import (FAST_STEP_AT_S, SETTLED_HOLD_S, SETTLED_V, STEP_AT_S, TONE_HZ, TONE_V,
+                   BenchError, differential_gain, input_density_at, joined_sweep, loop_gain,
+                   plots_of)
 from .rawfile import RawFileError, read_raw
 from .spicelog import SimulationError, check_log
 
 BLOCK_DECKS = {"dda": "bench/model/dda.sp", "divider": "bench/model/divider.sp",
                "servo": "bench/model/servo.sp"}
-CHANNEL_DECKS = {"ac": "bench/ac.sp", "noise": "bench/noise.sp"}
+CHANNEL_DECKS = {"ac": "bench/ac.sp", "noise": "bench/noise.sp", "fast_settle": "bench/fast_settle.sp"}
 CHANNEL_NETLIST = "netlist/channel.spice"
 NODESETS = "bench/channel_nodesets.spice"
 BELOW_CHANNEL = re.compile(r"v\(xch\.([\w.]+)\)")
+NET = re.compile(r"v\(([\w.]+)\)")
+SUBCIRCUIT = re.compile(r"^\.subckt\s+(\S+)", re.IGNORECASE | re.MULTILINE)
 STEP_V = 0.05
+FAST_S = 2e-3
+FAST_RECORD_S = 9e-3
+EDGE_S = 10e-6
 
 
 def environment(name):
@@ -37,12 +44,8 @@ def environment(name):
         raise BenchError(f"{name} is not set") from None
 
 
-def on_tile(text):
-    """A channel deck's text for the tile's flat extraction, which signoff's netlist holds.
-
-    The deck's own copy of channel.spice goes, and its nodesets are inlined with the nets
-    below xch in the extraction's flat names (v(xch.xdda.x1.tail_a) as v(xch.xdda_x1_tail_a)).
-    """
+def inlined(text):
+    """A deck's lines without its own copy of channel.spice and with the channel's nodesets inlined."""
     lines = []
     for line in text.splitlines(keepends=True):
         words = line.split()
@@ -50,16 +53,65 @@ def on_tile(text):
             continue
         if words[:2] == [".include", NODESETS]:
             line = Path(NODESETS).read_text()
-        lines.append(BELOW_CHANNEL.sub(lambda match: "v(xch." + match.group(1).replace(".", "_") + ")",
-                                       line))
-    return "".join(lines)
+        lines.append(line)
+    return lines
+
+
+def on_tile(text):
+    """A channel deck's text for the tile's flat extraction, which signoff's netlist holds.
+
+    The deck's own copy of channel.spice goes, and its nodesets are inlined with the nets
+    below xch in the extraction's flat names (v(xch.xdda.x1.tail_a) as v(xch.xdda_x1_tail_a)).
+    """
+    return "".join(BELOW_CHANNEL.sub(lambda match: "v(xch." + match.group(1).replace(".", "_") + ")", line)
+                   for line in inlined(text))
+
+
+def own_instances(netlist):
+    """Names of the instances of the netlist's own subcircuits inside them.
+
+    Only schematics have any, because each extracted cell is one flat subcircuit.
+    """
+    cells = {name.lower() for name in SUBCIRCUIT.findall(netlist)}
+    names = set()
+    for line in netlist.lower().splitlines():
+        words = [word for word in line.split() if "=" not in word]
+        if len(words) > 1 and words[0].startswith("x") and words[-1] in cells:
+            names.add(words[0])
+    return names
+
+
+def hierarchical(name, instances):
+    """A flat net name split after each of the instances (xfol.x1_tail_a as xfol.x1.tail_a)."""
+    parts = name.split(".")
+    split = parts[:1]
+    for part in parts[1:]:
+        while "_" in part and part.split("_", 1)[0].lower() in instances:
+            head, part = part.split("_", 1)
+            split.append(head)
+        split.append(part)
+    return ".".join(split)
+
+
+def on_schematic(text, instances):
+    """A deck's text for the schematics, which signoff's netlist holds under --schematic.
+
+    The block decks name the nets below the drawn cells' own instances by the extraction's flat
+    names, and these are split again. A channel deck's own copy of channel.spice goes and its
+    nodesets are inlined, as on the tile.
+    """
+    return "".join(NET.sub(lambda match: f"v({hierarchical(match.group(1), instances)})", line)
+                   for line in inlined(text))
 
 
 def simulate(name, deck):
     """Plots of one deck, run in SIGNOFF_DIR with signoff's header and cells."""
     folder = Path(environment("SIGNOFF_DIR"))
     text = Path(deck).read_text()
-    if deck in CHANNEL_DECKS.values():
+    instances = own_instances(Path(environment("SIGNOFF_NETLIST")).read_text())
+    if instances:
+        text = on_schematic(text, instances)
+    elif deck in CHANNEL_DECKS.values():
         text = on_tile(text)
     lines = text.splitlines(keepends=True)
     includes = [f".include {environment('SIGNOFF_HEADER')}\n",
@@ -150,29 +202,43 @@ def fit_divider(plots):
         spectrum["onoise_spectrum"].real, figures
 
 
-def fit_servo(plots):
-    up, down = plots_of(plots, "DC transfer characteristic", 2)
+def servo_gm(up, down, gm_run):
+    """The servo's dc transfer and the pole of gm_s, from one pass of its deck."""
     transfer = servo_transfer(*joined_sweep(up, down, "i(vhold)"))
 
-    admittance_run, gm_run = plots_of(plots, "AC Analysis", 2)
+    # gm_s's pole from its phase over the band, gm = gm_s/(1 + j f/f_gm)
+    freq = gm_run["frequency"].real
+    gm = -gm_run["i(vhold)"] / (gm_run["v(out)"] - gm_run["v(vcm)"])
+    used = (freq >= 100) & (freq <= 5e3)
+    f_gm = float(np.median(freq[used] / np.tan(-np.angle(gm[used]))))
+    return transfer, f_gm
+
+
+def fit_servo(plots):
+    up, down, up_fast, down_fast = plots_of(plots, "DC transfer characteristic", 4)
+    admittance_run, gm_run, gm_fast_run = plots_of(plots, "AC Analysis", 3)
+    transfer, f_gm = servo_gm(up, down, gm_run)
+    fast, f_gm_fast = servo_gm(up_fast, down_fast, gm_fast_run)
+
     freq = admittance_run["frequency"].real
     admittance = -admittance_run["i(vhold)"]
     at = np.argmin(np.abs(freq - TONE_HZ))
     c_s = float(admittance.imag[at] / (2 * math.pi * freq[at]))
     g_nn = float(admittance.real[0])
 
-    # gm_s's pole from its phase over the band, gm = gm_s/(1 + j f/f_gm)
-    gm = -gm_run["i(vhold)"] / (gm_run["v(out)"] - gm_run["v(vcm)"])
-    used = (freq >= 100) & (freq <= 5e3)
-    f_gm = float(np.median(freq[used] / np.tan(-np.angle(gm[used]))))
-
     spectrum = plots_of(plots, "Noise Spectral Density Curves", 1)[0]
     values = {"gm_s": transfer.gm, "f_gm": f_gm, "i_source": transfer.i_source, "i_sink": transfer.i_sink,
-              "v_rest": transfer.i_zero / transfer.gm, "c_s": c_s, "g_nn": g_nn}
+              "v_rest": transfer.i_zero / transfer.gm, "c_s": c_s, "g_nn": g_nn,
+              "gm_s_fast": fast.gm, "f_gm_fast": f_gm_fast, "i_source_fast": fast.i_source,
+              "i_sink_fast": fast.i_sink}
     figures = {"gm_s_ns": transfer.gm * 1e9, "i_source_pa": transfer.i_source * 1e12,
                "i_sink_pa": transfer.i_sink * 1e12, "linear_range_mv": transfer.linear_range * 1e3,
                "f_gm_khz": f_gm / 1e3, "c_s_pf": c_s * 1e12, "g_nn_ps": g_nn * 1e12,
-               "slew_v_per_s": min(transfer.i_source, transfer.i_sink) / c_s}
+               "slew_v_per_s": min(transfer.i_source, transfer.i_sink) / c_s,
+               "gm_s_fast_ns": fast.gm * 1e9, "i_source_fast_pa": fast.i_source * 1e12,
+               "i_sink_fast_pa": fast.i_sink * 1e12, "linear_range_fast_mv": fast.linear_range * 1e3,
+               "f_gm_fast_khz": f_gm_fast / 1e3,
+               "slew_fast_v_per_s": min(fast.i_source, fast.i_sink) / c_s}
     return values, spectrum["frequency"].real, spectrum["onoise_spectrum"].real, figures
 
 
@@ -188,15 +254,38 @@ def fit(block_plots, temp_c):
     return model.Parameters.from_dict(values), {**divider_figures, **dda_figures, **servo_figures}
 
 
-def channel_figures(ac_plots, noise_plots):
+def fast_settle_time(runs):
+    """Worst time from the step until out stays within 10 mV of its level before it."""
+    settles = []
+    for time, out in runs:
+        settles.append(time_within(time, out, FAST_STEP_AT_S, out[0], SETTLED_V, SETTLED_HOLD_S))
+    return worst(settles)
+
+
+def channel_figures(ac_plots, noise_plots, fast_settle_plots):
     sweep = plots_of(ac_plots, "AC Analysis", 1)[0]
     freq = sweep["frequency"].real
     gain = differential_gain(sweep)
     f_low, f_high = corners(freq, gain)
     spectrum = plots_of(noise_plots, "Noise Spectral Density Curves", 1)[0]
     density = input_density_at(spectrum, TONE_HZ)
+
+    # the first run releases fast with no step
+    steps = plots_of(fast_settle_plots, "Transient Analysis", 3)[1:]
+    fast_settle = fast_settle_time([(run["time"].real, run["v(out)"].real) for run in steps])
     return {"gain_db": gain_db_at(freq, gain, TONE_HZ), "f_low_hz": f_low, "f_high_hz": f_high,
-            "noise_1k_nv_rthz": density * 1e9}
+            "noise_1k_nv_rthz": density * 1e9, "fast_settle_ms": fast_settle * 1e3}
+
+
+def model_fast_settle(p):
+    """The fast_settle deck's steps on the model, fast high for 2 ms from the step."""
+    time = np.arange(0, FAST_RECORD_S, 5e-6)
+    fast = (time >= FAST_STEP_AT_S) & (time < FAST_STEP_AT_S + FAST_S)
+    runs = []
+    for sign in (1, -1):
+        step = sign * STEP_V * np.clip((time - FAST_STEP_AT_S) / EDGE_S, 0, 1)
+        runs.append((time, model.transient(p, time, step, fast=fast)[0]))
+    return fast_settle_time(runs)
 
 
 def model_figures(p):
@@ -211,10 +300,11 @@ def model_figures(p):
     tone = TONE_V * np.sin(2 * math.pi * TONE_HZ * time)
     settles = []
     for sign in (1, -1):
-        step = sign * STEP_V * np.clip((time - STEP_AT_S) / 10e-6, 0, 1)
+        step = sign * STEP_V * np.clip((time - STEP_AT_S) / EDGE_S, 0, 1)
         out, _ = model.transient(p, time, tone + step)
         settles.append(settling_time(time, out, TONE_HZ, STEP_AT_S, SETTLED_V))
     figures["settle_ms"] = max(settles) * 1e3
+    figures["fast_settle_ms"] = model_fast_settle(p) * 1e3
     return figures
 
 
@@ -229,7 +319,7 @@ def main():
     (folder / "model.json").write_text(json.dumps(parameters.to_dict(), indent=1))
 
     figures = {"f_high_error_pct": 100 * abs(fitted["f_high_hz"] / channel["f_high_hz"] - 1)}
-    for name in ("f_high_hz", "gain_db", "f_low_hz", "noise_1k_nv_rthz"):
+    for name in ("f_high_hz", "gain_db", "f_low_hz", "noise_1k_nv_rthz", "fast_settle_ms"):
         figures[f"model_{name}"] = fitted[name]
         figures[f"channel_{name}"] = channel[name]
     for name in ("gain_error_pct", "pm_deg", "settle_ms"):

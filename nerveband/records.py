@@ -8,7 +8,7 @@ import numpy as np
 from scipy import signal
 
 from . import model
-from .measure import MeasurementError, integrated_noise
+from .measure import MeasurementError, integrated_noise, tone_gains
 from .post import BAND_HZ, TONE_HZ, TONE_V
 from .rawfile import RawFileError, find_plot, read_raw
 from .spicelog import SimulationError, check_log
@@ -43,6 +43,14 @@ NOISE_RECORD_S = 20.0
 NOISE_SETTLE_S = 0.25
 WELCH_SEGMENT = 2 ** 16
 BAND_LIMIT_DB = 1.0
+
+# step train
+TRAIN_STEP_V = 0.05
+TRAIN_HZ = 20.0
+TRAIN_STEPS = 20
+TRAIN_FAST_S = 2e-3
+TRAIN_EDGE_S = 10e-6
+IN_BAND_DB = 1.0
 
 
 class RecordError(RuntimeError):
@@ -125,6 +133,21 @@ def shaped_noise(density, count, step, rng):
     if not np.all(np.isfinite(gain)) or np.any(gain[1:] < 0):
         raise RecordError("noise density is not finite and non-negative")
     return np.fft.irfft(np.fft.rfft(white) * gain, count)
+
+
+def step_train(t, steps=TRAIN_STEPS):
+    """Electrode offset stepping between 0 and TRAIN_STEP_V at TRAIN_HZ from t = 0, up first."""
+    offset = np.zeros_like(t)
+    for index in range(steps):
+        sign = 1 if index % 2 == 0 else -1
+        offset += sign * TRAIN_STEP_V * np.clip((t - index / TRAIN_HZ) / TRAIN_EDGE_S, 0.0, 1.0)
+    return offset
+
+
+def fast_pulses(t, steps=TRAIN_STEPS):
+    """fast high for TRAIN_FAST_S from each step of the train."""
+    starts = np.arange(steps) / TRAIN_HZ
+    return np.any((t[:, None] >= starts) & (t[:, None] < starts + TRAIN_FAST_S), axis=1)
 
 
 # measurements
@@ -287,6 +310,12 @@ def band_deviations_db(record, reference):
     return 20 * np.log10(record / reference)
 
 
+def in_band_fraction(t, out, reference_db, f_tone=TONE_HZ, amplitude=TONE_V, tol_db=IN_BAND_DB):
+    """Share of the tone's whole periods from t[0] whose gain is within tol_db of reference_db."""
+    _, gains = tone_gains(t, out, f_tone, amplitude, t[0])
+    return float(np.mean(np.abs(gains - reference_db) <= tol_db))
+
+
 # records
 
 def thd_record(p):
@@ -342,6 +371,20 @@ def noise_record(p, freq, channel_density, seed=NOISE_SEED):
             "channel_rms": integrated_noise(freq, channel_density, *BAND_HZ)}
 
 
+def step_train_record(p):
+    """In-band share of the tone over the step train, with and without the fast pulses."""
+    # one sample past the last period, so the record holds it whole
+    t = time_grid(TRAIN_STEPS / TRAIN_HZ + STEP_S)
+    v_in = step_train(t) + TONE_V * np.sin(2 * math.pi * TONE_HZ * t)
+    reference = model.gain_db(p)
+    fractions = {}
+    for label, fast in (("normal", None), ("fast", fast_pulses(t))):
+        out, _ = model.transient(p, t, v_in, fast=fast)
+        fractions[label] = in_band_fraction(t, out, reference)
+    return {"reference_db": reference, "fast_gain_db": model.gain_db(p, fast=True),
+            "f_low_fast_hz": model.band(p, fast=True)[0], **fractions}
+
+
 # printing
 
 def run_thd(run, corner):
@@ -377,7 +420,22 @@ def run_noise(run, corner):
     return passed
 
 
-RECORDS = {"thd": run_thd, "noise": run_noise}
+def run_step_train(run, corner):
+    figures = step_train_record(load_parameters(model_path(run, corner)))
+    period_ms = 1e3 / TRAIN_HZ
+    print(f"step-train {corner}: {TRAIN_STEPS} steps of {TRAIN_STEP_V * 1e3:g} mV between 0 and "
+          f"{TRAIN_STEP_V * 1e3:g} mV every {period_ms:g} ms, tone {TONE_V * 1e6:g} uV at "
+          f"{TONE_HZ:g} Hz, against the ac gain of {figures['reference_db']:.3f} dB")
+    for label, pulses in (("normal", "without fast"), ("fast", f"fast high {TRAIN_FAST_S * 1e3:g} ms a step")):
+        outside_ms = (1 - figures[label]) * period_ms
+        print(f"  {pulses:>22}: {figures[label] * 100:6.2f} % in band (within {IN_BAND_DB:g} dB), "
+              f"{outside_ms:5.2f} ms out of band a step")
+    print(f"  ac gain with fast high {figures['fast_gain_db']:.3f} dB, lower corner "
+          f"{figures['f_low_fast_hz']:.0f} Hz")
+    return True
+
+
+RECORDS = {"thd": run_thd, "noise": run_noise, "step-train": run_step_train}
 
 
 def main(argv=None):

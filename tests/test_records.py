@@ -220,7 +220,7 @@ def test_garbled_model_fails(tmp_path, text, message):
         records.load_parameters(path)
 
 
-@pytest.mark.parametrize("record", ["thd", "noise"])
+@pytest.mark.parametrize("record", ["thd", "noise", "step-train"])
 def test_command_fails_on_a_missing_run(tmp_path, capsys, record):
     assert records.main([record, str(tmp_path), "--corner", "tt,slow"]) == 1
     captured = capsys.readouterr()
@@ -271,3 +271,80 @@ def test_gain_matched_fails_on_an_empty_window():
         records.gain_matched(np.ones_like(t), np.zeros_like(t), masks)
     with pytest.raises(MeasurementError, match="length"):
         records.gain_matched(np.ones(10), np.ones(10), masks)
+
+
+# step train
+
+def test_step_train_between_0_and_50_mv():
+    t = records.time_grid(0.2)
+    offset = records.step_train(t, steps=4)
+    at = np.searchsorted(t, [0.0, 5e-6, 0.025, 0.075, 0.125, 0.175, 0.1999])
+    assert offset[at] == pytest.approx([0.0, 0.025, 0.05, 0.0, 0.05, 0.0, 0.0])
+
+
+def test_fast_pulses_follow_each_step():
+    t = records.time_grid(0.2)
+    fast = records.fast_pulses(t, steps=4)
+    high = [0.0, 1.995e-3, 0.05, 0.151]
+    low = [2e-3, 0.049, 0.0521, 0.199]
+    assert fast[np.searchsorted(t, high)].all()
+    assert not fast[np.searchsorted(t, low)].any()
+    assert np.count_nonzero(fast) == 4 * 400
+
+
+def tone_with_losses(t, lost_periods, gain_db=20.0, loss_db=-6.0):
+    """A 1 kHz tone of TONE_V at gain_db, loss_db off it in the given periods."""
+    gains = np.full(int(round(t[-1] * 1e3)), gain_db)
+    gains[lost_periods] += loss_db
+    amplitude = records.TONE_V * 10 ** (gains[np.minimum((t * 1e3).astype(int), len(gains) - 1)] / 20)
+    return amplitude * np.sin(2 * math.pi * 1e3 * t)
+
+
+def test_in_band_fraction_of_known_losses():
+    t = records.time_grid(0.2 + STEP)
+    slow = tone_with_losses(t, [0, 1, 2, 100, 101, 102])
+    fast = tone_with_losses(t, [0, 100])
+    assert records.in_band_fraction(t, slow, 20.0) == pytest.approx(194 / 200)
+    assert records.in_band_fraction(t, fast, 20.0) == pytest.approx(198 / 200)
+
+
+@pytest.mark.parametrize("loss_db, inside", [(-0.9, True), (-1.1, False), (0.9, True), (1.1, False)])
+def test_in_band_fraction_at_the_edge(loss_db, inside):
+    t = records.time_grid(0.01 + STEP)
+    v = tone_with_losses(t, [3], loss_db=loss_db)
+    assert records.in_band_fraction(t, v, 20.0) == pytest.approx(1.0 if inside else 0.9)
+
+
+def test_in_band_fraction_of_a_garbled_record_fails():
+    t = records.time_grid(0.01 + STEP)
+    v = tone_with_losses(t, [])
+    v[300] = np.nan
+    with pytest.raises(MeasurementError, match="finite"):
+        records.in_band_fraction(t, v, 20.0)
+    v[300] = 0.0
+    with pytest.raises(MeasurementError, match="periods"):
+        records.in_band_fraction(t[:400], v[:400], 20.0)
+
+
+def clipping_channel(**changes):
+    """1/beta of 10 with out clipped at 0.3 V, so each 50 mV step holds out at the rail until the
+    servo has slewed nn back."""
+    values = dict(
+        inv_beta=10.0, f_p=5e3, a0=1e9, f_p1=1.0, f_p2=1e12, pair_ratio=1.0, pair_poly=(0.0, 1.0),
+        swing_low=-0.3, swing_high=0.3, c_nn_out=0.0, c_nn=0.0,
+        gm_s=1e-9, f_gm=1e12, i_source=100e-12, i_sink=100e-12, v_rest=0.0, c_s=50e-12, g_nn=0.0,
+        gm_s_fast=1e-9, f_gm_fast=1e12, i_source_fast=100e-12, i_sink_fast=100e-12,
+        temp_c=27.0, noise_hz=(1.0, 1e6), dda_noise=(100e-9, 100e-9),
+        divider_noise=(1e-15, 1e-15), servo_noise=(1e-30, 1e-30))
+    values.update(changes)
+    return model.Parameters.from_dict(values)
+
+
+def test_faster_settling_keeps_more_of_the_train_in_band():
+    # nn must move 20 mV before out leaves the rail: 10 ms at 2 V/s, or 2 ms at 8 V/s and 2 ms more
+    same = records.step_train_record(clipping_channel())
+    assert same["fast"] == same["normal"]
+    faster = records.step_train_record(clipping_channel(gm_s_fast=4e-9, i_source_fast=400e-12,
+                                                        i_sink_fast=400e-12))
+    assert faster["normal"] == same["normal"]
+    assert faster["fast"] > faster["normal"] + 0.1

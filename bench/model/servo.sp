@@ -1,6 +1,6 @@
-servo for the channel model: transfer, admittance at nn and noise current, nn held at vcm
+servo for the channel model: transfer, admittance at nn and noise current with nn held at vcm, transfer and gm again with fast high
 
-.param vsup={vdd}
+.param vsup={vdd} fast_level=0
 
 * the servo's currents are tens of pA, far below the default abstol
 .option abstol=1e-16
@@ -9,7 +9,13 @@ vdd vdd 0 {vsup}
 vss vss 0 0
 iref iref vss 1u
 riref iref vss 100meg
-.include bench/pins.spice
+
+* mode pins from the chip's controller
+vfast fast_drive vss {fast_level*vsup}
+rfast fast_drive fast 1k
+vpd pd_drive vss 0
+rpd pd_drive pd 1k
+
 xbias vdd vss iref vbp vbpc pd bias
 
 * quiet vcm through 1 kohm, out stacked on it
@@ -63,5 +69,18 @@ write servo.raw i(vhold) v(out) v(vcm)
 noise v(sense) vdiff dec 20 10 100k 1
 setplot previous
 write servo.raw onoise_spectrum
+
+* transfer and transconductance again with fast high
+alterparam fast_level = 1
+reset
+op
+dc vdiff 0 $high_end 1m
+write servo.raw i(vhold) v(out) v(vcm)
+dc vdiff 0 $low_end -1m
+write servo.raw i(vhold) v(out) v(vcm)
+alter vhold acmag = 0
+alter vdiff acmag = 1
+ac dec 10 10 100k
+write servo.raw i(vhold) v(out) v(vcm)
 .endc
 .end
