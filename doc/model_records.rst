@@ -10,9 +10,9 @@ all three are linear. nerveband/records.py runs the records on the model.json of
 corner and exits with 1 when a corner fails or cannot run. Each record runs on a 5 us
 grid, which is also the model's time step.
 
-Both make targets first run ``signoff sim`` on signoff/channel.toml at tt, slow and
-fast with two simulations at a time, into build/records/thd or build/records/noise.
-Each target takes under a minute.
+Each make target first runs ``signoff sim`` on signoff/channel.toml at tt, slow and
+fast with two simulations at a time, into build/records/thd, build/records/noise or
+build/records/step_train. Each target takes under a minute.
 
 THD on a drifting offset
 ------------------------
@@ -160,3 +160,73 @@ the record sat 0.1 to 0.2 dB low from 3 to 5 kHz at every corner (-0.18 dB in th
 5012 Hz band at tt), because that step lost gain near the upper corner. The divider's
 state now steps exactly for its input held at the step's mean, and the same bands read
 0.04 to 0.09 dB.
+
+Offset step train with fast settle
+----------------------------------
+
+The electrode offset steps between 0 and +50 mV every 50 ms, upward first at 0 s, for
+twenty steps in 1 s, each with a 10 us edge. Every step is then the 50 mV step of the
+fast_settle bench, and the offset leaves rest and returns to it, as it does after a
+stimulation pulse, instead of reversing its polarity. A 100 uV tone at 1 kHz runs
+throughout. The train runs twice, with fast low throughout and with fast high for 2 ms
+from each step.
+
+While fast is high, ``transient()`` takes the servo's fast set of Gm_s, f_gm,
+i_source and i_sink. The model bench fits that set from a second pass of
+bench/model/servo.sp with fast high, in the same way as the normal set. The current in
+the servo's mirror chain carries over each change of state.
+
+The tone's gain is fitted in each whole 1 ms period with ``measure.tone_gains`` (sine,
+cosine and a quadratic) and compared with the model's small-signal gain at 1 kHz with
+fast low. The figure is the share of the 1000 periods whose gain lies within 1 dB of
+it. The record has no limit. It fails only when a corner cannot be run or measured.
+
+Run of 2026-12-24 at commit 69340f7. ``make step-train`` stopped in its layout
+prerequisite, because layout/servo.py checks that it draws every device of
+netlist/servo.spice and the fast-settle leg is not drawn yet. The target's two commands
+were run by hand with ``--schematic``::
+
+   signoff sim signoff/channel.toml model --corner tt,slow,fast --samples 0 -j 2 --schematic --out build/records/step_train
+   build/venv/bin/python -m nerveband.records step-train build/records/step_train --corner tt,slow,fast
+
+Every corner ran, and every block is schematic.
+
+.. csv-table::
+   :header: "Figure", "tt", "slow", "fast"
+
+   "Tone in band, fast low (%)", 98.0, 98.0, 98.0
+   "Tone in band, fast pulses (%)", 96.0, 96.0, 96.0
+   "AC gain at 1 kHz, fast low (dB)", 26.154, 26.067, 26.226
+   "AC gain at 1 kHz, fast high (dB)", 25.498, 25.688, 25.352
+   "Lower corner, fast high (Hz)", 546, 504, 574
+   "Settling within 10 mV, fast for 2 ms, model (ms)", 1.76, 1.91, 1.65
+   "Settling within 10 mV, fast for 2 ms, channel (ms)", 1.73, 1.86, 1.61
+
+The settling rows are model_fast_settle_ms and channel_fast_settle_ms of the model
+bench in the same run. The channel's figure comes from its own fast_settle deck.
+
+.. csv-table:: Servo parameters, fast low and high
+   :header: "Parameter", "tt", "slow", "fast", "tt, fast high", "slow, fast high", "fast, fast high"
+
+   "Gm_s (nS)", 1.290, 1.361, 1.161, 8.585, 8.835, 8.000
+   "f_gm (kHz)", 8.04, 8.96, 6.71, 80.4, 86.9, 70.1
+   "i_source (pA)", 128.1, 126.1, 128.7, 1929, 1908, 1932
+   "i_sink (pA)", 128.8, 126.7, 129.3, 1926, 1895, 1926
+   "Slew at nn (V/s)", 2.84, 2.55, 3.17, 42.8, 38.3, 47.5
+
+With fast high the output range rises 15 times, f_gm about 10 times and Gm_s only 6.5
+to 6.9 times, because the servo's pair leaves weak inversion at fifteen times its
+current.
+
+With fast low, only the period that holds the step reads out of band, by 43 to 44
+dB, because the fit takes the step itself for tone. out then sits up to 1 V from
+rest while the servo slews nn back over about 20 ms, and every other period lies
+within 0.3 dB, since out stays inside its swing. With fast pulses, out is back
+within 10 mV 1.6 to 1.9 ms after each step, but the period after the step's reads 13
+to 18 dB high as well. In that period out falls its last 0.16 to 0.30 V to rest
+along a curve that the period's quadratic cannot follow. In a scratch run at commit
+69340f7 with the train's own response (the same run without the tone) taken off out,
+the tone lay within 0.45 dB of the AC gain in every period at every corner, with
+fast pulses or without. The record therefore counts the periods in which out moves
+faster than a quadratic, not periods in which the tone is lost. The fast pulse
+itself lowers the gain at 1 kHz by 0.4 to 0.9 dB, which is inside the 1 dB.
