@@ -51,6 +51,7 @@ TRAIN_STEPS = 20
 TRAIN_FAST_S = 2e-3
 TRAIN_EDGE_S = 10e-6
 IN_BAND_DB = 1.0
+SETTLED_V = 0.010
 
 
 class RecordError(RuntimeError):
@@ -372,17 +373,25 @@ def noise_record(p, freq, channel_density, seed=NOISE_SEED):
 
 
 def step_train_record(p):
-    """In-band share of the tone over the step train, with and without the fast pulses."""
+    """In-band share of the tone, and share of time out is near rest, over the step train.
+
+    The tone's gain is read from the difference of two runs with and without it, because
+    out's fall after each step is too fast for the per-period fit of the level once fast is
+    pulsed, and was counted as a lost tone.
+    """
     # one sample past the last period, so the record holds it whole
     t = time_grid(TRAIN_STEPS / TRAIN_HZ + STEP_S)
-    v_in = step_train(t) + TONE_V * np.sin(2 * math.pi * TONE_HZ * t)
+    offset = step_train(t)
+    tone = TONE_V * np.sin(2 * math.pi * TONE_HZ * t)
     reference = model.gain_db(p)
-    fractions = {}
+    figures = {"reference_db": reference, "fast_gain_db": model.gain_db(p, fast=True),
+               "f_low_fast_hz": model.band(p, fast=True)[0]}
     for label, fast in (("normal", None), ("fast", fast_pulses(t))):
-        out, _ = model.transient(p, t, v_in, fast=fast)
-        fractions[label] = in_band_fraction(t, out, reference)
-    return {"reference_db": reference, "fast_gain_db": model.gain_db(p, fast=True),
-            "f_low_fast_hz": model.band(p, fast=True)[0], **fractions}
+        with_tone, _ = model.transient(p, t, offset + tone, fast=fast)
+        without_tone, _ = model.transient(p, t, offset, fast=fast)
+        figures[label] = in_band_fraction(t, with_tone - without_tone, reference)
+        figures[f"{label}_rest"] = float(np.mean(np.abs(without_tone - without_tone[0]) <= SETTLED_V))
+    return figures
 
 
 # printing
@@ -427,9 +436,8 @@ def run_step_train(run, corner):
           f"{TRAIN_STEP_V * 1e3:g} mV every {period_ms:g} ms, tone {TONE_V * 1e6:g} uV at "
           f"{TONE_HZ:g} Hz, against the ac gain of {figures['reference_db']:.3f} dB")
     for label, pulses in (("normal", "without fast"), ("fast", f"fast high {TRAIN_FAST_S * 1e3:g} ms a step")):
-        outside_ms = (1 - figures[label]) * period_ms
-        print(f"  {pulses:>22}: {figures[label] * 100:6.2f} % in band (within {IN_BAND_DB:g} dB), "
-              f"{outside_ms:5.2f} ms out of band a step")
+        print(f"  {pulses:>22}: tone {figures[label] * 100:6.2f} % in band (within {IN_BAND_DB:g} dB), "
+              f"out {figures[label + '_rest'] * 100:6.2f} % within {SETTLED_V * 1e3:g} mV of rest")
     print(f"  ac gain with fast high {figures['fast_gain_db']:.3f} dB, lower corner "
           f"{figures['f_low_fast_hz']:.0f} Hz")
     return True

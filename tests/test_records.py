@@ -348,3 +348,5 @@ def test_faster_settling_keeps_more_of_the_train_in_band():
                                                         i_sink_fast=400e-12))
     assert faster["normal"] == same["normal"]
     assert faster["fast"] > faster["normal"] + 0.1
+    assert same["fast_rest"] == same["normal_rest"]
+    assert faster["fast_rest"] > faster["normal_rest"] + 0.1
