@@ -32,7 +32,8 @@ tracks = {}
 
 
 def track(name, net, y, width=PAD):
-    tracks[name] = {"net": net, "y": y, "width": width, "pins": []}
+    metal = "Metal2" if net in SHIELD else "Metal3"
+    tracks[name] = {"net": net, "y": y, "width": width, "pins": [], "metal": metal}
 
 
 def pin(name, x, y):
@@ -45,8 +46,9 @@ def pin(name, x, y):
     if abs(y - level) > 1e-6:
         rect("Metal2", x - PAD / 2, y, x + PAD / 2, level)
         square("Metal2", x, level, PAD)
-    square("Via2", x, level, CUT)
-    square("Metal3", x, level, PAD)
+    if tracks[name]["metal"] == "Metal3":
+        square("Via2", x, level, CUT)
+        square("Metal3", x, level, PAD)
     tracks[name]["pins"].append(x)
 
 
@@ -129,6 +131,8 @@ def device_row(bottom, pieces, nets, suffix, flip=False):
         for net in group.split("|"):
             row[net] = f"{net}{suffix}"
             track(row[net], net, level)
+            tracks[row[net]]["devices"] = y
+            tracks[row[net]]["bar"] = y + height + 1.1 if flip else y - 1.1
 
     x = X0
     placed = []
@@ -167,21 +171,31 @@ HEIGHT = ARRAY_Y + 2 * PITCH_Y - PLATE_GAP + OVERHANG
 SPINE_X = {"vss": 1.0, "vdd": 1.0, "vbp": 1.8, "vbpc": 2.6, "out": 4.0}
 X0 = 6.0
 # nets that cross the nn band do so on metal2 at the right edge, far from nn
-CROSSING = ["dref", "dsense", "pref", "psense", "nsink"]
-COLUMN_X = {net: WIDTH - 6.0 + index * PITCH for index, net in enumerate(CROSSING)}
+CROSSING = ["dref", "dsense", "pref"]
+COLUMN_X = {net: WIDTH - 8.4 + index * PITCH for index, net in enumerate(CROSSING)}
 EDGE_ROOM = min(COLUMN_X.values()) - 1.0
+
+# psense and nsink are diodes at about 1 nA that drive the 1:14 output devices. They run on
+# metal2 under a metal3 roof on their own rail, and cross the band in a column between walls on
+# that rail, because under the c_s plate they would follow vcm rather than their rail at 1 kHz.
+SHIELD = {"psense": "vdd", "nsink": "vss"}
+COAX_X = {"psense": WIDTH - 4.8, "nsink": WIDTH - 2.3}
+WALL = 0.7
+JUMP_X = min(COLUMN_X.values()) - 0.8
 
 
 # rows from the bottom
 
 ties = {"vss": [], "vdd": []}
+tie_rows = []
 rows = {}
 cuts = []
 drawn = {}
 
 
 def tap_row(kind, net, bottom):
-    tap(kind, 0.4, bottom + 0.3, EDGE_ROOM - 0.4)
+    # drawn once the floors are known, because a row stops short of a floor over it
+    tie_rows.append((kind, bottom + 0.3))
     ties[net].append(bottom + 0.8)
     return bottom + 1.6
 
@@ -195,7 +209,7 @@ def cut_row(bottom):
 
 def add_row(name, bottom, pieces, nets, flip=False):
     y, row_top, placed = device_row(bottom, pieces, nets, "_" + name, flip)
-    rows[name] = {"y": y, "placed": placed}
+    rows[name] = {"y": y, "placed": placed, "bottom": bottom, "top": row_top, "flip": flip}
     for device, fingers in pieces:
         if device:
             drawn[device] = drawn.get(device, 0) + fingers
@@ -215,8 +229,8 @@ y = cut_row(y)
 y = add_row("n5", y, [("xmdref", 8), ("xmcopy", 8)], ["dref", "vss", "pref"])
 y = add_row("n6", y, [("xmcopy", 8), ("xmcopy", 8)], ["dref", "vss", "pref"])
 y = tap_row("ptap1", "vss", y)
-y = add_row("n7", y, [("xmcopy", 7), ("xmnsink", 11)], ["dref", "vss", "pref", "nsink"])
-y = add_row("n8", y, [("xmsink", 2), ("xmnsink", 17)], ["nsink", "vss"])
+y = add_row("n7", y, [("xmcopy", 7), ("xmnsink", 11)], ["dref", "pref", "vss", "nsink"])
+y = add_row("n8", y, [("xmsink", 2), ("xmnsink", 17)], ["vss", "nsink"])
 
 # nn between vcm tracks, over a vcm strip on metal2
 band = y + 0.8
@@ -227,8 +241,8 @@ y = cut_row(band + 3.9)
 
 # pmos in one vdd well
 pmos_bottom = y
-y = add_row("p1", y, [("xmsource", 2), ("xmpsense", 14)], ["psense", "vdd"], flip=True)
-y = add_row("p2", y, [("xmpsense", 14)], ["psense", "vdd"])
+y = add_row("p1", y, [("xmsource", 2), ("xmpsense", 14)], ["vdd", "psense"], flip=True)
+y = add_row("p2", y, [("xmpsense", 14)], ["vdd", "psense"])
 y = tap_row("ntap1", "vdd", y)
 y = add_row("p3", y, [("xmpref", 8)] + [(f"xmdivref_{index}", 2) for index in range(1, 6)],
             ["pref", "vdd", "divref_1|divref_3", "divref_2|divref_4", "nsink"])
@@ -274,6 +288,7 @@ assert cuts[0] < 29.5 and all(upper - lower < 30.6 for lower, upper in zip(cuts,
 # tracks, left spines and the crossing column
 
 reach = {}
+coax = {}
 
 
 def spine(net, x, level):
@@ -283,21 +298,54 @@ def spine(net, x, level):
     reach[(net, x)] = (min(low, level), max(high, level))
 
 
+def jumper(level, x1, x2):
+    for x in (x1, x2):
+        square("Via1", x, level, CUT)
+        square("Metal1", x, level, PAD)
+        square("Metal2", x, level, PAD)
+    rect("Metal1", x1, level - PAD / 2, x2, level + PAD / 2)
+
+
+# xmcopy's gate in n7 drops to n6's dref track, because a dref track along n7 to the column
+# would keep the shield off nsink's gate bar
+JOGS = {"dref_n7": "dref_n6"}
+
+# two tracks of a shielded net one pitch apart (psense between p1 and p2) are joined into one
+# band, and only the lower one runs on to the column
+followers = {name: lower for name, entry in tracks.items() for lower, other in tracks.items()
+             if entry["net"] in SHIELD and other["net"] == entry["net"]
+             and abs(entry["y"] - other["y"] - PITCH) < 1e-6}
+
 for name, entry in tracks.items():
     net, level, pins = entry["net"], entry["y"], list(entry["pins"])
     if net in SPINE_X:
         pins.append(SPINE_X[net])
         spine(net, SPINE_X[net], level)
-    if net in COLUMN_X:
+    if net in COLUMN_X and name not in JOGS:
         pins.append(COLUMN_X[net])
         spine(net, COLUMN_X[net], level)
+    if name in JOGS:
+        x = min(pins)
+        rect("Metal2", x - PAD / 2, tracks[JOGS[name]]["y"], x + PAD / 2, level)
+    if net in SHIELD and name not in followers:
+        # under the other columns on metal1, into the node's own column
+        pins.append(JUMP_X)
+        jumper(level, JUMP_X, COAX_X[net])
+        low, high = coax.get(net, (level, level))
+        coax[net] = (min(low, level), max(high, level))
     if name in ("vcm_low", "nn", "vcm_high"):
         pins.append(0.0)
     if name in ("vcm_low", "vcm_high"):
         pins.append(band_end)
     if pins:
-        rect("Metal3", max(min(pins) - PAD / 2, 0.0), level - entry["width"] / 2,
-             max(pins) + PAD / 2, level + entry["width"] / 2)
+        left, right = max(min(pins) - PAD / 2, 0.0), max(pins) + PAD / 2
+        entry["span"] = (left, right)
+        rect(entry["metal"], left, level - entry["width"] / 2, right, level + entry["width"] / 2)
+
+for name, leader in followers.items():
+    upper, lower = tracks[name], tracks[leader]
+    left, right = max(upper["span"][0], lower["span"][0]), min(upper["span"][1], lower["span"][1])
+    rect("Metal2", left, lower["y"], right, upper["y"])
 
 port_y["vss"] = ties["vss"][0]
 for net, level in port_y.items():
@@ -310,6 +358,180 @@ for net, levels in ties.items():
         reach[(net, SPINE_X[net])] = (min(low, level), max(high, level))
 for (net, x), (low, high) in reach.items():
     rect("Metal2", x - PAD / 2, low - PAD / 2, x + PAD / 2, high + PAD / 2)
+
+
+# shields of psense and nsink
+
+SPACE = 0.24
+WIDE_SPACE = 0.6
+MARGIN = 0.6
+# magic counts the fringe of an edge out to 8 um, so roofs and floors reach well past their tracks
+FRINGE = 3.0
+FLOOR = 5.0
+shields = []
+floors = []
+
+
+def cut_end(cut):
+    if any(low - FRINGE <= cut <= high + FRINGE for low, high in coax.values()):
+        return coax_roof["psense"][0] - WIDE_SPACE
+    return WIDTH
+
+
+def crowded(entry):
+    """Whether another net's track runs one pitch from a track, so that wide metal must not
+    take the track in."""
+    return any(other["metal"] == "Metal3" and other["net"] != entry["net"] and "span" in other
+               and abs(other["y"] - entry["y"]) < PITCH + 1e-6
+               and other["span"][0] < entry["span"][1] and other["span"][1] > entry["span"][0]
+               for other in tracks.values())
+
+
+def shield(rail, x1, x2, low, high, centre, below=WIDE_SPACE, above=WIDE_SPACE):
+    """Metal3 on a rail from low to high, cut back on either side of centre to clear the other
+    nets' tracks below and above centre by the spaces given. Shields merge into wide metal, so
+    they keep the wide-metal space from the plate's cut strips and the other rail's shields, and
+    wide ones also from a track of their own rail that they cannot take in."""
+    others = []
+    for other in tracks.values():
+        if other["metal"] != "Metal3" or "span" not in other:
+            continue
+        if other["net"] != rail:
+            gap = below if other["y"] < centre else above
+        elif high - low > 5.0 and crowded(other):
+            gap = WIDE_SPACE
+        else:
+            continue
+        others.append((other["y"] - other["width"] / 2, other["y"] + other["width"] / 2, *other["span"], gap))
+    others += [(cut - 0.8, cut + 0.8, 0.0, cut_end(cut), WIDE_SPACE) for cut in cuts]
+    others += [(*box, WIDE_SPACE) for net, box in shields if net != rail]
+    for bottom, top, left, right, gap in others:
+        clear = gap - 1e-6
+        if right <= x1 - clear or left >= x2 + clear or bottom >= high + clear or top <= low - clear:
+            continue
+        if bottom > centre:
+            high = min(high, bottom - gap)
+        else:
+            assert top < centre, (rail, x1, centre)
+            low = max(low, top + gap)
+    rect("Metal3", x1, low, x2, high)
+    shields.append((rail, (low, high, x1, x2)))
+
+
+# the columns between walls on their rail; the nsink column takes vss from the bottom tie row,
+# because the psense column lies between it and the vss roofs
+middle = (COAX_X["psense"] + COAX_X["nsink"]) / 2
+coax_roof = {"psense": (COLUMN_X["pref"] + PAD / 2 + WIDE_SPACE + 0.05, middle - WIDE_SPACE / 2),
+             "nsink": (middle + WIDE_SPACE / 2, WIDTH - 0.3)}
+for net, (low, high) in coax.items():
+    x = COAX_X[net]
+    rect("Metal2", x - PAD / 2, low - PAD / 2, x + PAD / 2, high + PAD / 2)
+    left, right = coax_roof[net]
+    shield(SHIELD[net], left, right, low - FRINGE, high + FRINGE, (low + high) / 2)
+    bottom = ties["vss"][0] if net == "nsink" else low - FRINGE
+    for side in (-WALL, WALL):
+        rect("Metal2", x + side - PAD / 2, bottom - PAD / 2, x + side + PAD / 2, high + FRINGE)
+        for index in range(int((high - low + FRINGE) / 4.0) + 1):
+            square("Via2", x + side, low - FRINGE + 0.4 + index * 4.0, CUT)
+    if net == "nsink":
+        rect("Metal1", EDGE_ROOM - 1.0, bottom - 0.3, x + WALL + PAD / 2, bottom + 0.3)
+        for side in (-WALL, WALL):
+            square("Via1", x + side, bottom, CUT)
+
+# n-well on vdd under psense wherever it leaves the pmos well
+low, high = coax["psense"]
+left, right = coax_roof["psense"]
+well(left, low - 0.4, right, pmos_bottom + 0.6)
+well(EDGE_ROOM, pmos_bottom, right, rows["p2"]["top"] - 0.5)
+for entry in tracks.values():
+    if entry["net"] == "psense" and entry["y"] < pmos_bottom:
+        well(entry["span"][0] - 2 * MARGIN, entry["y"] - FLOOR, left + 0.6, entry["y"] + 0.5)
+
+# magic hands the fringe of the nsink devices below the band and of the psense devices above it
+# to whichever rail lies under the band. The pmos well reaches two thirds of the way down, where
+# psense keeps about 6 fF to vss and nsink about 4 fF to vdd.
+nsink_top = max(strip.top for piece in rows["n8"]["placed"] for strip in piece["strips"])
+psense_bottom = min(strip.bottom for piece in rows["p1"]["placed"] for strip in piece["strips"])
+well(band_end + 2.0, nsink_top + (psense_bottom - nsink_top) / 3, EDGE_ROOM + 0.5, pmos_bottom)
+
+# a floor on metal1 where a track passes over the other rail's substrate or well, clear of the
+# other node's tracks
+for entry in tracks.values():
+    net, level = entry["net"], entry["y"]
+    if net not in SHIELD or (net == "psense") == (level > pmos_bottom):
+        continue
+    start = entry["span"][0]
+    if entry["devices"] > level:
+        low, high = level - FLOOR, entry["bar"] - 0.2
+    else:
+        low, high = entry["bar"] + 0.2, level + FLOOR
+    for other in tracks.values():
+        if other["net"] in SHIELD and other["net"] != net and other["span"][1] > start:
+            if other["y"] < level:
+                low = max(low, other["y"] + FRINGE)
+            else:
+                high = min(high, other["y"] - FRINGE)
+    rect("Metal1", start - 2 * MARGIN, low, JUMP_X - 0.4, high)
+    floors.append((start - 2 * MARGIN, low, high))
+    for name in ("Via1", "Via2"):
+        square(name, start - 0.8, level, CUT)
+    for name in ("Metal2", "Metal3"):
+        square(name, start - 0.8, level, PAD)
+
+# tie rows, each stopped short of a floor that reaches over it
+for kind, level in tie_rows:
+    end = min([left - 2.0 for left, low, high in floors if low < level + 1.0 and high > level],
+              default=EDGE_ROOM)
+    tap(kind, 0.4, level, end - 0.4)
+
+# a roof over each track, reaching the rail's spine where it passes and the node's column,
+# and stretched away from its devices
+for entry in tracks.values():
+    net, level = entry["net"], entry["y"]
+    if net not in SHIELD:
+        continue
+    rail = SHIELD[net]
+    x1 = entry["span"][0] - 2 * MARGIN
+    low, high = reach.get((rail, SPINE_X[rail]), (None, None))
+    if low is not None and low <= level <= high:
+        x1 = SPINE_X[rail] - PAD / 2
+        square("Via2", SPINE_X[rail], level, CUT)
+    x2 = COAX_X[net]
+    for other, (start, stop) in coax.items():
+        if COAX_X[other] < x2 and start - FRINGE <= level <= stop + MARGIN:
+            x2 = coax_roof[other][0] - WIDE_SPACE
+    # the track's neighbours on the side of its devices are one pitch away
+    if entry["devices"] > level:
+        low, high, spaces = level - FRINGE, level + MARGIN, (WIDE_SPACE, SPACE)
+    else:
+        low, high, spaces = level - MARGIN, level + FRINGE, (SPACE, WIDE_SPACE)
+    for other in tracks.values():
+        if other["net"] == rail and abs(other["y"] - level) < PITCH + 1e-6:
+            low, high = min(low, other["y"] - PAD / 2), max(high, other["y"] + PAD / 2)
+    shield(rail, x1, x2, low, high, level, *spaces)
+
+# the diodes over the whole height of their rows and on to the next cut away from their tracks,
+# the output devices only on the side of their gate bars, clear of their drains on nn
+for row in rows.values():
+    for piece in row["placed"]:
+        name, strips = piece["name"], piece["strips"]
+        low, high = row["bottom"] + 0.1, row["top"] - 0.1
+        reach_x = FRINGE
+        if name in ("xmpsense", "xmnsink"):
+            if row["flip"]:
+                low = max([cut for cut in cuts if cut < low], default=low)
+            else:
+                high = min([cut for cut in cuts if cut > high], default=high)
+        elif name in ("xmsource", "xmsink"):
+            reach_x = 0.5
+            if row["flip"]:
+                low = strips[0].top + 0.4
+            else:
+                high = strips[0].bottom - 0.4
+        else:
+            continue
+        rail = SHIELD[devices[name]["nodes"][1]]
+        shield(rail, strips[0].left - reach_x, strips[-1].right + reach_x, low, high, strips[0].center().y)
 
 nn_end = min(tracks["nn"]["pins"]) - 0.8
 low, high = tracks["vcm_low"]["y"], tracks["vcm_high"]["y"]
@@ -380,7 +602,7 @@ via_array("TopVia1", inner - 0.25, middle - 1.3, inner + 0.25, middle + 1.3, 0.4
 plate = kdb.Region(kdb.Box(0, 0, um(WIDTH), um(HEIGHT))) - kdb.Region(hole)
 for cut in cuts:
     plate -= kdb.Region(kdb.Box(0, um(cut - 0.4), um(WIDTH), um(cut + 0.4)))
-    rect("Metal3", 0.0, cut - 0.8, WIDTH, cut + 0.8)
+    rect("Metal3", 0.0, cut - 0.8, cut_end(cut), cut + 0.8)
     for index in range(int(WIDTH / 10.0)):
         for side in (-0.6, 0.6):
             square("Via3", 5.0 + index * 10.0, cut + side, CUT)

@@ -22,8 +22,20 @@ BUDGETS = [
     ("nn", "inp", 1e-15), ("nn", "inn", 1e-15), ("nn", "tap", 1e-15),
     ("nn", "out", 1e-15), ("nn", "xdda_o1", 1e-15),
     ("out", "vss", 0.5e-12),
+    ("xservo_psense", "vcm", 5e-15), ("xservo_psense", "vss", 5e-15),
+    ("xservo_nsink", "vcm", 5e-15), ("xservo_nsink", "vdd", 5e-15),
 ]
 ALL_BUT = [("tap", "out", 1e-12)]
+
+# nn's total coupling to each rail, as (net, other, weight, everything but other)
+# o1 follows vss one to one, because the second stage's driver holds its vgs, and the 1:14
+# output devices pass a fourteenth of their gate node's charge to nn
+OUTPUT_RATIO = 14
+SUMS = [
+    ("nn to vss", 10e-15, [("nn", "vss", 1.0, False), ("nn", "xdda_o1", 1.0, False),
+                           ("xservo_nsink", "vss", 1 / OUTPUT_RATIO, True)]),
+    ("nn to vdd", 7e-15, [("nn", "vdd", 1.0, False), ("xservo_psense", "vdd", 1 / OUTPUT_RATIO, True)]),
+]
 
 
 class NetlistError(ValueError):
@@ -143,6 +155,35 @@ def table(extracted):
     return rows
 
 
+def sums(extracted):
+    """Each sum as (name, wiring, junction, budget, parts), parts as (name, wiring, junction)."""
+    result = []
+    for name, budget, terms in SUMS:
+        parts = []
+        for net, other, weight, all_but in terms:
+            if all_but:
+                wiring, junction = extracted.to_all_but(net, other)
+                label = f"{net} to all but {other}"
+            else:
+                wiring, junction = extracted.between(net, other)
+                label = f"{net} to {other}"
+            if weight != 1.0:
+                label += f" / {round(1 / weight)}"
+            parts.append((label, wiring * weight, junction * weight))
+        wiring = sum(part[1] for part in parts)
+        junction = sum(part[2] for part in parts)
+        result.append((f"sum {name}", wiring, junction, budget, parts))
+    return result
+
+
+def line(name, wiring, junction, budget=None):
+    text = f"{name:<38}{wiring * 1e15:>11.2f}{junction * 1e15:>13.2f}{(wiring + junction) * 1e15:>10.2f}"
+    if budget is None:
+        return text
+    verdict = "within" if wiring + junction <= budget else "over"
+    return text + f"{budget * 1e15:>11.0f}  {verdict}"
+
+
 def main(argv):
     if len(argv) != 2:
         print(__doc__, file=sys.stderr)
@@ -150,15 +191,17 @@ def main(argv):
     try:
         extracted = read_extracted(argv[1])
         rows = table(extracted)
+        totals = sums(extracted)
     except NetlistError as error:
         print(f"coupling: {error}", file=sys.stderr)
         return 2
-    print(f"{'nets':<22}{'wiring fF':>11}{'junction fF':>13}{'total fF':>10}{'budget fF':>11}")
+    print(f"{'nets':<38}{'wiring fF':>11}{'junction fF':>13}{'total fF':>10}{'budget fF':>11}")
     for name, wiring, junction, budget in rows:
-        total = wiring + junction
-        verdict = "within" if total <= budget else "over"
-        print(f"{name:<22}{wiring * 1e15:>11.2f}{junction * 1e15:>13.2f}{total * 1e15:>10.2f}"
-              f"{budget * 1e15:>11.0f}  {verdict}")
+        print(line(name, wiring, junction, budget))
+    for name, wiring, junction, budget, parts in totals:
+        print(line(name, wiring, junction, budget))
+        for part, part_wiring, part_junction in parts:
+            print(line(f"+ {part}", part_wiring, part_junction))
     print(f"mim_area_um2 = {extracted.mim_um2:.0f}")
     return 0
 

@@ -83,3 +83,47 @@ def test_main_fails_on_a_missing_net(tmp_path, capsys):
     path.write_text("C0 nn vss 1f\n")
     assert coupling.main(["coupling", str(path)]) == 2
     assert "no net" in capsys.readouterr().err
+
+
+@pytest.fixture(scope="module")
+def rails():
+    return {name: (wiring, junction, parts)
+            for name, wiring, junction, _, parts in coupling.sums(read_extracted(CASES / "coupling_sums.spice"))}
+
+
+# nsink's 56 fF to all but vss and psense's 70 fF to all but vdd each count at a fourteenth
+def test_sum_to_vss(rails):
+    wiring, junction, parts = rails["sum nn to vss"]
+    assert wiring == pytest.approx(11e-15, rel=1e-9)
+    assert junction == pytest.approx(NN_DRAIN_JUNCTION, rel=1e-9)
+    assert [(name, pytest.approx(farads, rel=1e-9)) for name, farads, _ in parts] == [
+        ("nn to vss", 4e-15), ("nn to xdda_o1", 3e-15), ("xservo_nsink to all but vss / 14", 4e-15)]
+
+
+def test_sum_to_vdd(rails):
+    wiring, junction, parts = rails["sum nn to vdd"]
+    assert wiring == pytest.approx(6.5e-15, rel=1e-9)
+    assert junction == 0.0
+    assert [(name, pytest.approx(farads, rel=1e-9)) for name, farads, _ in parts] == [
+        ("nn to vdd", 1.5e-15), ("xservo_psense to all but vdd / 14", 5e-15)]
+
+
+def test_sums_and_servo_rows_printed(capsys):
+    assert coupling.main(["coupling", str(CASES / "coupling_sums.spice")]) == 0
+    lines = capsys.readouterr().out.splitlines()
+    verdicts = {line[:38].strip(): line.split()[-1] for line in lines[1:-1] if not line.startswith("+")}
+    assert verdicts["sum nn to vss"] == "over"
+    assert verdicts["sum nn to vdd"] == "within"
+    assert verdicts["xservo_psense to vss"] == "over"
+    assert verdicts["xservo_nsink to vdd"] == "over"
+    assert verdicts["xservo_psense to vcm"] == "over"
+    parts = [line[:38].strip() for line in lines if line.startswith("+")]
+    assert parts == ["+ nn to vss", "+ nn to xdda_o1", "+ xservo_nsink to all but vss / 14",
+                     "+ nn to vdd", "+ xservo_psense to all but vdd / 14"]
+
+
+def test_sum_fails_on_a_missing_net(tmp_path):
+    path = tmp_path / "tile.spice"
+    path.write_text((CASES / "coupling_sums.spice").read_text().replace("C1 xdda_o1 nn 3f\n", ""))
+    with pytest.raises(NetlistError, match="no net 'xdda_o1'"):
+        coupling.sums(read_extracted(path))
