@@ -277,3 +277,49 @@ Fault build stopped in the kit's PCell library
    file. Four concurrent ``klayout -zz -r layout/bias.py`` runs failed 1 of 12
    times with the shared folder and 0 of 12 with a folder of their own. Every
    KLayout run of ``make layout`` now gets its own TMPDIR.
+
+Fast leg's release kicked out through vbpc
+   The first fast leg had a series PMOS switch between its cascode and the
+   servo's tail. On release its drain rose a volt within a microsecond, which
+   pushed vbpc up by 35 mV through the leg's cascode and out by 9 mV for a
+   microsecond (``fast_settle``, schematic, tt). The leg is now switched at its
+   cascode's gate, which is tied to vbpc while fast is high and pulled to vdd
+   otherwise.
+
+Fast leg's gate switches shorted vdd to vbpc
+   With the leg's cascode gate switched between vbpc and vdd by two equal
+   devices, both conducted for a moment on release, and vbpc jumped by 235 mV.
+   The pull-up is now fed by a fifth of a tail unit, so it cannot pull vbpc
+   and it turns the leg off over microseconds. The servo's tail then falls by
+   200 mV slowly enough that xmsense's gate capacitance no longer kicks out,
+   and out moves by under 1 mV when fast falls.
+
+Driver left on in power-down
+   Powered up with pd already high (``mode_startup``), out sat at 1.0 V
+   instead of vcm, and 150 uA ran from vcm through the servo's out hold into
+   the DDA's driver. With both tails off, o1 floats and had charged to 0.95 V
+   through Cc during the supply ramp. The DDA gained a pd port and an NMOS that
+   holds o1 at vss in power-down.
+
+Fast settle moved out's rest by 7 mV
+   Over ten mismatch samples at tt, out moved by up to 6.95 mV when fast fell
+   (``fast_settle``, schematic). Out rests where the servo's output currents
+   balance, so its offset is the 1:14 output pairs' mismatch times the idle
+   current over Gm_s. Fast settle scales the current by fifteen, but Gm_s by
+   only 6.6, because the pair leaves weak inversion. The output pairs are now
+   30 um long instead of 10 um, which brings the largest shift to 3.70 mV.
+   Their lower pole (2.9 kHz) lifts the gain at 1 kHz by 0.14 dB and lowers the
+   upper corner by 4.5%.
+
+Model bench stopped on the schematics
+   bench/model/dda.sp names its nodesets by the extraction's flat names, so
+   ngspice stopped with a nodeset syntax error when the model bench was run
+   with ``--schematic`` while the servo was being redrawn. The bench now turns
+   those names back into hierarchical ones on a schematic netlist.
+
+Step train counted a lost tone where out was only falling fast
+   The first step-train record fitted the tone and out's level in each period
+   of out itself and read the tone 13 to 18 dB high in the period after each
+   step once fast was pulsed, because out fell faster than the per-period fit
+   could follow. The record now reads the tone from the difference of two
+   model runs with and without it.

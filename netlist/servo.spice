@@ -7,8 +7,8 @@ xmtail tail_s vbp vdd vdd sg13_hv_pmos w=1u l=2u ng=1 as=0.34p ad=0.34p ps=2.68u
 xmtailc tail vbpc tail_s vdd sg13_hv_pmos w=1u l=1u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u  ; cascode matched to the bias branch
 
 * fast settle leg, fourteen tail units into the tail
-* Gm_s, range, slew and every mirror pole of the division chain scale by fifteen together,
-* so the output ratios, and with them out's resting level, stay as they are.
+* range, slew and every mirror pole of the division chain scale by fifteen and the output
+* ratios stay, while Gm_s rises by about 6.6 because the pair leaves weak inversion.
 * The leg is switched at its cascode's gate. A series switch let the leg's drain jump a volt
 * on release, which kicked vbpc by 35 mV through the cascode and out by 9 mV for a microsecond.
 xmfast tail_fs vbp vdd vdd sg13_hv_pmos w=14u l=2u ng=14 as=2.96p ad=2.66p ps=21.92u pd=19.32u  ; fourteen xmtail units
