@@ -6,6 +6,7 @@ LOCKED := $(wildcard signoff/*.limits.toml)
 RUNS := $(filter-out $(LOCKED),$(CONFIGS))
 CHANNEL_BENCHES := ac noise stability offset power cmrr psrr step startup
 BLOCK_BENCHES := bias first_stage dda_open_loop headroom servo_dc servo_sign
+MODE_BENCHES := fast_settle servo_loop power_down mode_startup
 CELLS := dda bias feedback servo channel
 JOBS := $(shell nproc)
 
@@ -27,7 +28,8 @@ blocks: setup layout
 	signoff sim signoff/channel.toml $(BLOCK_BENCHES) --corner tt,slow,fast -j $(JOBS) --out build/blocks
 
 # every row and block bench at the crossings that ci does not run, failures kept in the logs
-# step and startup run again as block benches for their settling figures
+# step and startup run again as block benches for their settling figures, and the mode benches
+# for the figures that their rows take at fewer corners
 CROSSINGS := ss_2v7_0c_bcs ss_2v7_70c_bcs ss_3v6_70c_bcs ff_2v7_70c_bcs ff_2v7_70c_wcs \
   ff_3v6_70c_wcs ss_3v6_0c_wcs tt_2v7_70c tt_3v6_0c
 comma := ,
@@ -39,7 +41,7 @@ crossings: setup layout
 	@status=0; \
 	signoff run crossings/crossings.toml --out build/crossings/signoff 2>&1 | tee build/crossings/signoff.log; \
 	[ $${PIPESTATUS[0]} -eq 0 ] || status=1; \
-	signoff sim crossings/crossings.toml $(BLOCK_BENCHES) step startup \
+	signoff sim crossings/crossings.toml $(BLOCK_BENCHES) $(MODE_BENCHES) step startup --samples 0 \
 	  --corner $(subst $(space),$(comma),tt slow fast $(CROSSINGS)) \
 	  --out build/crossings/blocks 2>&1 | tee build/crossings/blocks.log; \
 	[ $${PIPESTATUS[0]} -eq 0 ] || status=1; \

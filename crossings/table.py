@@ -3,7 +3,7 @@
 Usage: table.py VALUES_CSV BLOCKS_LOG
 
 VALUES_CSV is the spec/values.csv of the run, BLOCKS_LOG the output of signoff sim
-for the block benches ("bench corner: name=value, ..." lines).
+for the block and mode benches ("bench corner: name=value, ..." lines).
 """
 import csv
 import re
@@ -26,6 +26,15 @@ BLOCK_FIGURES = [("headroom", "tail_margin_mv", "Tail margin (mV)", "{:.0f}"),
                  ("bias", "i_unit_ua", "Unit current (uA)", "{:.3f}"),
                  ("step", "settle_ms", "Step settling (ms)", "{:.0f}"),
                  ("startup", "settle_ms", "Power-up settling (ms)", "{:.0f}")]
+MODE_FIGURES = [("fast_settle", "settle_ms", "Fast settle (ms)", "{:.2f}"),
+                ("fast_settle", "release_shift_mv", "Release shift (mV)", "{:.2f}"),
+                ("servo_loop", "pm_fast_deg", "Servo PM, fast (deg)", "{:.1f}"),
+                ("servo_loop", "crossover_fast_hz", "Servo crossover, fast (Hz)", "{:.0f}"),
+                ("power_down", "pd_current_na", "Power-down current (nA)", "{:.3f}"),
+                ("power_down", "nn_droop_mv", "nn droop (mV)", "{:.2f}"),
+                ("power_down", "wake_tone_ms", "Wake, tone (ms)", "{:.0f}"),
+                ("power_down", "wake_settle_ms", "Wake, out (ms)", "{:.0f}"),
+                ("mode_startup", "floating_pin_max_v", "Floating pins (V)", "{:.1e}")]
 LINE = re.compile(r"^(\w+) (\w+)(?: [^:]*)?: (.*)$")
 
 
@@ -92,6 +101,10 @@ def main(argv):
     lines = [[corner] + [cell(blocks.get((bench, name, corner)), form)
                          for bench, name, _, form in BLOCK_FIGURES] for corner in corners]
     print(csv_table(["Corner"] + [title for _, _, title, _ in BLOCK_FIGURES], lines))
+    print()
+    lines = [[corner] + [cell(blocks.get((bench, name, corner)), form)
+                         for bench, name, _, form in MODE_FIGURES] for corner in corners]
+    print(csv_table(["Corner"] + [title for _, _, title, _ in MODE_FIGURES], lines))
     return 0
 
 
