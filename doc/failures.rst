@@ -323,3 +323,36 @@ Step train counted a lost tone where out was only falling fast
    step once fast was pulsed, because out fell faster than the per-period fit
    could follow. The record now reads the tone from the difference of two
    model runs with and without it.
+
+psense shield
+   On the first tile psense had 56.3 fF to vcm and 9.2 fF to vss under the C_s
+   plate, and PSRR from vdd was 74.5 dB at fast. Three attempts were recorded
+   against the 5 fF budgets. Metal3 roofs on vdd that overhung psense's tracks
+   by 0.2 to 0.6 um still left 21 fF to vcm, because the kit's extraction
+   counts an edge's fringe out to 8 um, so the roofs now reach 3 um past each
+   track and cover the diode rows out to the plate cuts. Moving psense onto
+   Metal2 then raised psense to vss from 9.2 to 14.9 fF, because its column and
+   a track lay over p-substrate, and an n-well and a Metal1 floor on vdd under
+   them brought it to about 6 fF. Walled columns and reordered tracks ended at
+   3.96 fF to vcm and 6.24 fF to vss, which stays listed in signoff/pending.
+   The rest is fringe of the diode's fingers and gate bars that the extraction
+   gives to the substrate inside the well.
+
+Shield floors shorted the rails
+   A vss floor stretched over the ntap row between p2 and p3 shorted vdd to
+   vss in LVS. Tie rows are now drawn last and stop short of every floor. A vdd
+   floor under the p1 and p2 psense band added 73 fF to vdd and removed nothing
+   to vss, so it was dropped.
+
+Shield spacing on Metal3
+   The shields kept 0.21 um from other Metal3, but the deck asks 0.24 um beside
+   lines wider than 0.195 um and 0.6 um beside metal wider than 5 um (M3.e,
+   M3.f), and the wider spaces then clipped pref's roofs off their wall vias
+   (M3.c1). The shields keep those spaces, the psense roof starts 0.6 um past
+   the pref column, and xmcopy's gate drops to n6's dref track on a Metal2 jog,
+   which took dref's long n7 track away from nsink's cover.
+
+Planted DDA fault patch out of date
+   The pair-well fault's patch had a stale hunk header (line 223 against the
+   real 197) and applied only with an offset. It was regenerated when the DDA
+   gained its power-down device, with the same deliberate bug.
