@@ -93,7 +93,7 @@ dda, bias, feedback, servo = (leaf(name) for name in ("dda", "bias", "feedback",
 LEFT = 5.0
 CHANNEL = 8.0
 BOTTOM = 8.0
-GAP_LEVELS = 5
+GAP_LEVELS = 6
 VSS_RAIL = 5.0
 VCM_RAIL = 3.0
 
@@ -182,14 +182,14 @@ for net in ("vdd", "vbp", "vbpc", "out"):
         via(spine_x(net), level, 3, 4)
 
 gap = {"iref": gap_levels[0], "vss": gap_levels[1], "vdd": gap_levels[2], "vbp": gap_levels[3],
-       "vbpc": gap_levels[4]}
+       "vbpc": gap_levels[4], "pd": gap_levels[5]}
 for net in ("vdd", "vbp", "vbpc"):
     spine = dda_pins[net]
     vline("Metal4", spine_x(net), spine.bottom, gap[net] + PAD / 2)
     via(spine_x(net), gap[net], 2, 4)
 
 # bias ports down to the gap, on Metal2 along it
-straps = {"vss": 0.5, "iref": 2.0, "vdd": 3.5}
+straps = {"vss": 0.5, "iref": 2.0, "vdd": 3.5, "pd": 5.0}
 for net, level in gap.items():
     pin = bias_pins[net]
     vline("Metal3", pin.center().x, level - PAD / 2, pin.top, pin.width())
@@ -201,7 +201,7 @@ for net, level in gap.items():
         ends.append(spine_x(net))
     hline("Metal2", min(ends) - PAD / 2, max(ends) + PAD / 2, level)
 
-# left-edge straps for vss, iref and vdd down to their ports
+# left-edge straps for vss, iref, vdd and pd down to their ports
 for net, x in straps.items():
     upper = feedback_y - 1.5 if net == "vss" else gap[net]
     vline("Metal4", x, 0.0, upper + PAD / 2, STRAP)
@@ -225,6 +225,21 @@ hline("Metal3", servo_vss_x, servo_x, servo_vss.center().y, servo_vss.height())
 vline("Metal4", servo_vss_x, VSS_RAIL, servo_vss.center().y)
 via(servo_vss_x, VSS_RAIL, 2, 4)
 via(servo_vss_x, servo_vss.center().y, 3, 4)
+
+# pd along the bottom edge from its strap to the dda's pd pad and the servo's pd port, and fast
+# straight down from the servo, both clear of nn's crossing higher up
+PD_RAIL = 1.5
+servo_pd, servo_fast, dda_pd = servo_pins["pd"], servo_pins["fast"], dda_pins["pd"]
+hline("Metal3", straps["pd"], servo_pd.center().x, PD_RAIL)
+via(straps["pd"], PD_RAIL, 3, 4)
+vline("Metal4", dda_pd.center().x, PD_RAIL - PAD / 2, dda_pd.top)
+via(dda_pd.center().x, PD_RAIL, 3, 4)
+vline("Metal3", servo_pd.center().x, PD_RAIL - PAD / 2, servo_pd.bottom + 0.5, servo_pd.width())
+fast_x = servo_fast.center().x
+vline("Metal4", fast_x, 0.0, servo_fast.bottom - 1.0)
+via(fast_x, servo_fast.bottom - 1.2, 3, 4)
+vline("Metal3", fast_x, servo_fast.bottom - 1.4, servo_fast.bottom + 0.3, servo_fast.width())
+label("fast", fast_x, 0.5)
 
 # inputs and out down to the bottom edge
 for net, port in (("pp", "inp"), ("pn", "inn"), ("out", "out")):

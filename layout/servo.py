@@ -113,9 +113,9 @@ def via_array(name, x1, y1, x2, y2, size, space):
 
 def device_row(bottom, pieces, nets, suffix, flip=False):
     """A row of device pieces with one Metal3 track for each net in nets, nearest
-    the devices first, all on the side of the gate bars. Adjacent strips on a net
-    with no track are bridged on Metal1. Returns the devices' level, the row's top
-    and the pieces placed."""
+    the devices first, all on the side of the gate bars; an empty name leaves a level
+    free. Adjacent strips on a net with no track are bridged on Metal1. Returns the
+    devices' level, the row's top and the pieces placed."""
     height = max(microns(devices[name]["w"]) / int(devices[name]["ng"]) for name, _ in pieces if name)
     extent = 1.6 + (len(nets) - 1) * PITCH
     if flip:
@@ -128,7 +128,7 @@ def device_row(bottom, pieces, nets, suffix, flip=False):
         row_top = y + height + 0.7
     row = {}
     for level, group in zip(levels, nets):
-        for net in group.split("|"):
+        for net in filter(None, group.split("|")):
             row[net] = f"{net}{suffix}"
             track(row[net], net, level)
             tracks[row[net]]["devices"] = y
@@ -165,14 +165,14 @@ ARRAY_Y = OVERHANG
 PITCH_X = cs_w + 2 * MIM_EDGE + PLATE_GAP
 PITCH_Y = cs_l + 2 * MIM_EDGE + PLATE_GAP
 WIDTH = ARRAY_X + 3 * PITCH_X - PLATE_GAP + OVERHANG
-HEIGHT = ARRAY_Y + 2 * PITCH_Y - PLATE_GAP + OVERHANG
+ARRAY_TOP = ARRAY_Y + 2 * PITCH_Y - PLATE_GAP
 
-# left spines on metal2: vss below the nn band, vdd, the pmos biases and out above it
-SPINE_X = {"vss": 1.0, "vdd": 1.0, "vbp": 1.8, "vbpc": 2.6, "out": 4.0}
+# left spines on metal2: vss below the nn band, vdd, the pmos biases, tail and out above it
+SPINE_X = {"vss": 1.0, "vdd": 1.0, "vbp": 1.8, "vbpc": 2.6, "tail": 3.3, "out": 4.0}
 X0 = 6.0
 # nets that cross the nn band do so on metal2 at the right edge, far from nn
-CROSSING = ["dref", "dsense", "pref"]
-COLUMN_X = {net: WIDTH - 8.4 + index * PITCH for index, net in enumerate(CROSSING)}
+CROSSING = ["fast", "pd", "dref", "dsense", "pref"]
+COLUMN_X = {net: WIDTH - 10.0 + index * PITCH for index, net in enumerate(CROSSING)}
 EDGE_ROOM = min(COLUMN_X.values()) - 1.0
 
 # psense and nsink are diodes at about 1 nA that drive the 1:14 output devices. They run on
@@ -207,8 +207,20 @@ def cut_row(bottom):
     return bottom + 2.0
 
 
+def tie_cut_row(kind, net, bottom):
+    # a tie under a cut, which has only metal3 and above
+    tap_row(kind, net, bottom + 0.2)
+    return cut_row(bottom)
+
+
 def add_row(name, bottom, pieces, nets, flip=False):
     y, row_top, placed = device_row(bottom, pieces, nets, "_" + name, flip)
+    below = list(rows.values())[-1] if rows else None
+    if flip and below and not below["flip"] and below["top"] == bottom:
+        # devices that face each other across two rows share their thick oxide (TGO.e)
+        left = max(placed[0]["strips"][0].left, below["placed"][0]["strips"][0].left) - 0.69
+        right = min(placed[-1]["strips"][-1].right, below["placed"][-1]["strips"][-1].right) + 0.69
+        rect("ThickGateOx", left, below["y"], right, y + 1.0)
     rows[name] = {"y": y, "placed": placed, "bottom": bottom, "top": row_top, "flip": flip}
     for device, fingers in pieces:
         if device:
@@ -219,18 +231,35 @@ def add_row(name, bottom, pieces, nets, flip=False):
 # nmos between substrate ties
 
 y = tap_row("ptap1", "vss", 0.0)
-y = add_row("n1", y, [("xmdref", 8), ("xmdsense", 8)], ["dref", "dsense", "vss"])
-y = add_row("n2", y, [("xmdsense", 8), ("xmdref", 8)], ["dref", "dsense", "vss"])
+y = add_row("n1", y, [("xmdref", 8), ("xmdsense", 8), ("xmdref", 1)], ["dref", "dsense", "vss"])
+y = add_row("n2", y, [("xmdsense", 8), ("xmdref", 8), ("xmdsense", 1)], ["dref", "dsense", "vss"])
 y = add_row("n3", y, [("xmdref", 8), ("xmdsense", 8)], ["dref", "dsense", "vss"])
 y = tap_row("ptap1", "vss", y)
-y = add_row("n4", y, [("xmdsense", 8)] + [(f"xmdivsense_{index}", 2) for index in range(1, 6)],
+y = add_row("n4", y, [("xmdsense", 7)] + [(f"xmdivsense_{index}", 2) for index in range(1, 6)],
             ["dsense", "vss", "divsense_1|divsense_3", "divsense_2|divsense_4", "psense"])
 y = cut_row(y)
-y = add_row("n5", y, [("xmdref", 8), ("xmcopy", 8)], ["dref", "vss", "pref"])
-y = add_row("n6", y, [("xmcopy", 8), ("xmcopy", 8)], ["dref", "vss", "pref"])
+
+# the 1:14 diodes six 30 um fingers to a row, in pairs of rows that share one band of tracks,
+# between dref rows that keep them from the cuts. A diode beside a cut couples to vcm through
+# the slit in the plate. The dref rows leave a level free under their vss track, so the
+# diodes' roofs can take that track in.
+y = add_row("n5", y, [("xmdref", 7), ("xmcopy", 12)], ["dref", "pref", "", "vss"], flip=True)
+# the tie row under n4 stops short of psense's floor, so the far end of n5 gets a tie of its own
+end_x = rows["n5"]["placed"][-1]["strips"][-1].right + 1.5
+tap("ptap1", end_x, rows["n5"]["y"], 5.0)
+pin("vss_n5", end_x + 0.5, rows["n5"]["y"] + 0.5)
+y = add_row("n7", y, [("xmnsink", 6)], ["vss", "nsink"], flip=True)
+y = add_row("n8", y, [("xmnsink", 6)], ["vss", "nsink"])
+y = add_row("n9", y, [("xmnsink", 6)], ["vss", "nsink"], flip=True)
+y = add_row("n10", y, [("xmnsink", 6)], ["vss", "nsink"])
 y = tap_row("ptap1", "vss", y)
-y = add_row("n7", y, [("xmcopy", 7), ("xmnsink", 11)], ["dref", "pref", "vss", "nsink"])
-y = add_row("n8", y, [("xmsink", 2), ("xmnsink", 17)], ["vss", "nsink"])
+y = cut_row(y)
+y = add_row("n6", y, [("xmcopy", 8), ("xmcopy", 11)], ["dref", "pref", "", "vss"], flip=True)
+
+# the pd switches sit at the far end of the rows next to the band, clear of the diodes' roofs
+PD_GAP = 5.0
+y = add_row("n11", y, [("xmsink", 2), ("xmnsink", 4), (None, PD_GAP), ("xmnsinkoff", 1), ("xmpdinvn", 1)],
+            ["pd_b", "pd", "vss", "nsink"])
 
 # nn between vcm tracks, over a vcm strip on metal2
 band = y + 0.8
@@ -241,48 +270,85 @@ y = cut_row(band + 3.9)
 
 # pmos in one vdd well
 pmos_bottom = y
-y = add_row("p1", y, [("xmsource", 2), ("xmpsense", 14)], ["vdd", "psense"], flip=True)
-y = add_row("p2", y, [("xmpsense", 14)], ["vdd", "psense"])
+y = add_row("p1", y, [("xmsource", 2), ("xmpsense", 4), (None, PD_GAP), ("xmpsenseoff", 1), ("xmpdinvp", 1)],
+            ["pd_b", "pd", "vdd", "psense"], flip=True)
+y = add_row("p2", y, [("xmpsense", 6)], ["vdd", "psense"])
+y = add_row("p3", y, [("xmpsense", 6)], ["vdd", "psense"])
+y = add_row("p4", y, [("xmpsense", 6)], ["vdd", "psense"])
 y = tap_row("ntap1", "vdd", y)
-y = add_row("p3", y, [("xmpref", 8)] + [(f"xmdivref_{index}", 2) for index in range(1, 6)],
-            ["pref", "vdd", "divref_1|divref_3", "divref_2|divref_4", "nsink"])
-y = add_row("p4", y, [("xmpref", 12)], ["pref", "vdd"])
-y = add_row("p5", y, [("xmpref", 12)], ["pref", "vdd"])
-y = tap_row("ntap1", "vdd", y)
-well(0.0, pmos_bottom, EDGE_ROOM + 0.5, y + 0.2)
-y = cut_row(y + 0.2)
+y = add_row("p5", y, [("xmpsense", 6)], ["vdd", "psense"])
 
-# the drains of xmsink and xmsource, the only devices on nn, face the band from either side
-for row in ("n8", "p1"):
-    drain = rows[row]["placed"][0]["strips"][1]
-    pin("nn", drain.center().x, drain.center().y)
-band_end = max(tracks["nn"]["pins"]) + 2.0
-
+# the ports sit where the dda's spines end in the tile, in the order of the dda's tracks there,
+# and the cut below them is kept clear of the psense diodes
+PORTS_ABOVE_NN = 34.4
+y = cut_row(band + 1.6 + PORTS_ABOVE_NN - 2.0)
+assert cuts[-1] - 1.0 - rows["p5"]["top"] > 1.0
 port_y = {}
-for net in ("vdd", "vbp", "vbpc", "out"):
+for net in ("vdd", "out", "vbpc", "vbp"):
     port_y[net] = y + 0.8
     y += 1.6
 y += 0.4
 
-# input pair ABBA in its own well on tail, keepers and the tail source beside it in a vdd well
+y = add_row("p6", y, [("xmpref", 8)] + [(f"xmdivref_{index}", 2) for index in range(1, 6)],
+            ["pref", "vdd", "divref_1|divref_3", "divref_2|divref_4", "nsink"])
+y = add_row("p7", y, [("xmpref", 12)], ["pref", "vdd"])
+y = add_row("p8", y, [("xmpref", 12)], ["pref", "vdd"])
+well(0.0, pmos_bottom, EDGE_ROOM + 0.5, y + 2.0)
+y = tie_cut_row("ntap1", "vdd", y)
+
+# the drains of xmsink and xmsource, the only devices on nn, face the band from either side
+for row in ("n11", "p1"):
+    drain = rows[row]["placed"][0]["strips"][1]
+    pin("nn", drain.center().x, drain.center().y)
+band_end = max(tracks["nn"]["pins"]) + 2.0
+
+
+def taps(kind, first, last, level, net):
+    """A tie over pieces first to last, with its pin on the row's track of net."""
+    x1, x2 = first["strips"][0].left - 0.07, last["strips"][-1].right + 0.07
+    tap(kind, x1, level, x2 - x1)
+    if net:
+        pin(net, x1 - 0.6, level + 0.5)
+        rect("Metal1", x1 - 0.8, level + 0.1, x1 + 0.5, level + 0.9)
+    return x1, x2
+
+
+# input pair ABBA in its own well on tail, out's hold and the fast pin's capacitor between the
+# wells, keepers in a vdd well
 pair = [("xmref", 2), ("xmsense", 2), ("xmsense", 2), ("xmref", 2)]
 keepers = [(f"xmkeep{side}_{index}", 1) for side in ("ref", "sense") for index in range(1, 5)]
-y = add_row("pair", y, pair + [(None, 3.2)] + keepers + [("xmtail", 1), ("xmtailc", 1)],
-            ["tail", "dref", "dsense", "vdd", "vbp", "vbpc", "vcm", "out"])
+y = add_row("pair", y, pair + [(None, 2.0), ("xmouthold", 1), ("xmfastcap", 1), (None, 2.0)] + keepers,
+            ["tail|vss", "dref", "dsense", "vdd", "vbp", "vcm|pd", "out|fast"])
 placed = rows["pair"]["placed"]
 pair_y = rows["pair"]["y"]
 tap_y = pair_y + microns(devices["xmref"]["w"]) / int(devices["xmref"]["ng"]) + 1.0
-for first, last, net in ((placed[0], placed[3], "tail"), (placed[4], placed[-1], "vdd")):
-    x1, x2 = first["strips"][0].left - 0.07, last["strips"][-1].right + 0.07
-    tap("ntap1", x1, tap_y, x2 - x1)
-    pin(f"{net}_pair", x1 - 0.6, tap_y + 0.5)
-    rect("Metal1", x1 - 0.8, tap_y + 0.1, x1 + 0.5, tap_y + 0.9)
+for first, last, net in ((placed[0], placed[3], "tail"), (placed[6], placed[-1], "vdd")):
+    x1, x2 = taps("ntap1", first, last, tap_y, f"{net}_pair")
     well(x1 - 0.62, pair_y - 0.62, x2 + 0.62, tap_y + 1.24)
-y = cut_row(tap_y + 1.8)
+taps("ptap1", placed[4], placed[5], tap_y, "vss_pair")
+y = tap_y + 1.3
+
+# fast settle leg with the tail units, its switches and the fast pin's inverters and keeper;
+# pmos in a vdd well, nmos beside it
+leg = [("xmfast", 7), ("xmtail", 1), ("xmfast", 7), ("xmfastc", 7), ("xmtailc", 1), ("xmfastc", 7)]
+switches = [("xmfaston", 1), ("xmfastoff", 1), ("xmfastslew", 1), ("xmfastinvp", 1), ("xmfastbufp", 1)]
+logic = [("xmfastinvn", 1), ("xmfastbufn", 1), ("xmfastkeep", 1)]
+y = add_row("fast", y, leg + switches + [(None, 1.5)] + logic,
+            ["tail_fs", "tail_s|fast_b", "tail|fast_buf", "fast_gate|fast", "vbp|vss", "vbpc|fast_slew", "vdd"])
+placed = rows["fast"]["placed"]
+fast_y = rows["fast"]["y"]
+fast_tap_y = fast_y + 2.0
+x1, x2 = taps("ntap1", placed[0], placed[len(leg) + len(switches) - 1], fast_tap_y, "vdd_fast")
+well(x1 - 0.62, fast_y - 0.62, x2 + 0.62, fast_tap_y + 1.24)
+taps("ptap1", placed[len(leg) + len(switches)], placed[-1], fast_tap_y, "vss_fast")
+y = fast_tap_y + 1.6
+
+HEIGHT = max(ARRAY_TOP + OVERHANG, y + 0.4)
 while HEIGHT - cuts[-1] > 29.0:
     cuts.append(min(cuts[-1] + 29.0, HEIGHT - 15.0))
 assert drawn == {name: int(entry["ng"]) for name, entry in devices.items() if "ng" in entry}
 assert cuts[0] < 29.5 and all(upper - lower < 30.6 for lower, upper in zip(cuts, cuts[1:]))
+assert not any(row["bottom"] < cut < row["top"] for row in rows.values() for cut in cuts)
 
 
 # tracks, left spines and the crossing column
@@ -306,28 +372,58 @@ def jumper(level, x1, x2):
     rect("Metal1", x1, level - PAD / 2, x2, level + PAD / 2)
 
 
-# xmcopy's gate in n7 drops to n6's dref track, because a dref track along n7 to the column
-# would keep the shield off nsink's gate bar
-JOGS = {"dref_n7": "dref_n6"}
-
 # two tracks of a shielded net one pitch apart (psense between p1 and p2) are joined into one
 # band, and only the lower one runs on to the column
 followers = {name: lower for name, entry in tracks.items() for lower, other in tracks.items()
              if entry["net"] in SHIELD and other["net"] == entry["net"]
              and abs(entry["y"] - other["y"] - PITCH) < 1e-6}
 
+# the pd inverter's output crosses the band just past its devices, from n11 to p1
+cross_x = max(max(tracks[f"pd_b_{row}"]["pins"]) for row in ("n11", "p1")) + 1.0
+for row in ("n11", "p1"):
+    tracks[f"pd_b_{row}"]["pins"].append(cross_x)
+    spine("pd_b", cross_x, tracks[f"pd_b_{row}"]["y"])
+
+# fast and pd come in at the bottom edge and run along it to their columns
+PORT_X = {"pd": 10.0, "fast": 12.0}
+for net, level in (("pd", 1.25), ("fast", 0.45)):
+    track(f"{net}_port", net, level)
+    tracks[f"{net}_port"]["pins"].append(PORT_X[net])
+    rect("Metal3", PORT_X[net] - 0.3, 0.0, PORT_X[net] + 0.3, level + PAD / 2)
+
+# the diodes' tracks between two cuts meet on a riser under a roof, and only the one nearest the
+# band jumps into the node's column, which keeps the two columns short beside each other
+RISER_X = JUMP_X - 1.6
+RISER_ROWS = {"psense": ["p1", "p2", "p3", "p4", "p5"], "nsink": ["n7", "n8", "n9", "n10"]}
+risers = {}
+for net, names in RISER_ROWS.items():
+    group = [f"{net}_{row}" for row in names if f"{net}_{row}" not in followers]
+    nearest = min(group, key=lambda name: abs(tracks[name]["y"] - tracks["nn"]["y"]))
+    risers[net] = (group, nearest)
+
+# the left spine is vdd above the band, so vss reaches the top rows by the outer nsink wall
+VSS_WALL_X = COAX_X["nsink"] + WALL
+wall_top = 0.0
+
 for name, entry in tracks.items():
     net, level, pins = entry["net"], entry["y"], list(entry["pins"])
-    if net in SPINE_X:
+    if net == "vss" and level > pmos_bottom:
+        pins.append(VSS_WALL_X)
+        square("Via2", VSS_WALL_X, level, CUT)
+        square("Metal2", VSS_WALL_X, level, PAD)
+        wall_top = max(wall_top, level + PAD / 2)
+    elif net in SPINE_X:
         pins.append(SPINE_X[net])
         spine(net, SPINE_X[net], level)
-    if net in COLUMN_X and name not in JOGS:
+    if net in COLUMN_X:
         pins.append(COLUMN_X[net])
         spine(net, COLUMN_X[net], level)
-    if name in JOGS:
-        x = min(pins)
-        rect("Metal2", x - PAD / 2, tracks[JOGS[name]]["y"], x + PAD / 2, level)
-    if net in SHIELD and name not in followers:
+    if net in SHIELD and name in risers[net][0]:
+        # the tracks are metal2 already, so the riser takes no via
+        pins.append(RISER_X)
+        low, high = reach.get((net, RISER_X), (level, level))
+        reach[(net, RISER_X)] = (min(low, level), max(high, level))
+    if net in SHIELD and name not in followers and (name not in risers[net][0] or name == risers[net][1]):
         # under the other columns on metal1, into the node's own column
         pins.append(JUMP_X)
         jumper(level, JUMP_X, COAX_X[net])
@@ -368,6 +464,7 @@ MARGIN = 0.6
 # magic counts the fringe of an edge out to 8 um, so roofs and floors reach well past their tracks
 FRINGE = 3.0
 FLOOR = 5.0
+NOTCH = 2.0
 shields = []
 floors = []
 
@@ -378,12 +475,13 @@ def cut_end(cut):
     return WIDTH
 
 
-def crowded(entry):
-    """Whether another net's track runs one pitch from a track, so that wide metal must not
-    take the track in."""
+def crowded(entry, x1, x2):
+    """Whether another net's track runs one pitch from a track between x1 and x2, so that wide
+    metal there must not take the track in."""
     return any(other["metal"] == "Metal3" and other["net"] != entry["net"] and "span" in other
                and abs(other["y"] - entry["y"]) < PITCH + 1e-6
-               and other["span"][0] < entry["span"][1] and other["span"][1] > entry["span"][0]
+               and max(other["span"][0], entry["span"][0], x1 - WIDE_SPACE)
+               < min(other["span"][1], entry["span"][1], x2 + WIDE_SPACE)
                for other in tracks.values())
 
 
@@ -398,7 +496,7 @@ def shield(rail, x1, x2, low, high, centre, below=WIDE_SPACE, above=WIDE_SPACE):
             continue
         if other["net"] != rail:
             gap = below if other["y"] < centre else above
-        elif high - low > 5.0 and crowded(other):
+        elif high - low > 5.0 and crowded(other, x1, x2):
             gap = WIDE_SPACE
         else:
             continue
@@ -418,8 +516,8 @@ def shield(rail, x1, x2, low, high, centre, below=WIDE_SPACE, above=WIDE_SPACE):
     shields.append((rail, (low, high, x1, x2)))
 
 
-# the columns between walls on their rail; the nsink column takes vss from the bottom tie row,
-# because the psense column lies between it and the vss roofs
+# the columns between walls on their rail; the nsink column takes vss from the tie row nearest its
+# foot, because the psense column lies between it and the vss roofs
 middle = (COAX_X["psense"] + COAX_X["nsink"]) / 2
 coax_roof = {"psense": (COLUMN_X["pref"] + PAD / 2 + WIDE_SPACE + 0.05, middle - WIDE_SPACE / 2),
              "nsink": (middle + WIDE_SPACE / 2, WIDTH - 0.3)}
@@ -428,29 +526,39 @@ for net, (low, high) in coax.items():
     rect("Metal2", x - PAD / 2, low - PAD / 2, x + PAD / 2, high + PAD / 2)
     left, right = coax_roof[net]
     shield(SHIELD[net], left, right, low - FRINGE, high + FRINGE, (low + high) / 2)
-    bottom = ties["vss"][0] if net == "nsink" else low - FRINGE
+    tie = min(ties["vss"], key=lambda level: abs(level - low))
+    bottom = min(tie, low - FRINGE) if net == "nsink" else low - FRINGE
     for side in (-WALL, WALL):
-        rect("Metal2", x + side - PAD / 2, bottom - PAD / 2, x + side + PAD / 2, high + FRINGE)
+        top_end = max(high + FRINGE, wall_top) if x + side == VSS_WALL_X else high + FRINGE
+        rect("Metal2", x + side - PAD / 2, bottom - PAD / 2, x + side + PAD / 2, top_end)
         for index in range(int((high - low + FRINGE) / 4.0) + 1):
             square("Via2", x + side, low - FRINGE + 0.4 + index * 4.0, CUT)
     if net == "nsink":
-        rect("Metal1", EDGE_ROOM - 1.0, bottom - 0.3, x + WALL + PAD / 2, bottom + 0.3)
+        rect("Metal1", EDGE_ROOM - 1.0, tie - 0.3, x + WALL + PAD / 2, tie + 0.3)
         for side in (-WALL, WALL):
-            square("Via1", x + side, bottom, CUT)
+            square("Via1", x + side, tie, CUT)
+
+# the risers' roofs, broken at the cuts they pass under
+for net in risers:
+    low, high = reach[(net, RISER_X)]
+    edges = [low - MARGIN] + [value for cut in cuts if low < cut < high for value in (cut - 1.4, cut + 1.4)]
+    edges.append(high + MARGIN)
+    for start, stop in zip(edges[::2], edges[1::2]):
+        shield(SHIELD[net], RISER_X - 1.5, RISER_X + 1.5, start, stop, (start + stop) / 2)
 
 # n-well on vdd under psense wherever it leaves the pmos well
 low, high = coax["psense"]
 left, right = coax_roof["psense"]
 well(left, low - 0.4, right, pmos_bottom + 0.6)
-well(EDGE_ROOM, pmos_bottom, right, rows["p2"]["top"] - 0.5)
+well(EDGE_ROOM, pmos_bottom, right, high + FRINGE)
 for entry in tracks.values():
     if entry["net"] == "psense" and entry["y"] < pmos_bottom:
         well(entry["span"][0] - 2 * MARGIN, entry["y"] - FLOOR, left + 0.6, entry["y"] + 0.5)
 
 # magic hands the fringe of the nsink devices below the band and of the psense devices above it
-# to whichever rail lies under the band. The pmos well reaches two thirds of the way down, where
-# psense keeps about 6 fF to vss and nsink about 4 fF to vdd.
-nsink_top = max(strip.top for piece in rows["n8"]["placed"] for strip in piece["strips"])
+# to whichever rail lies under the band. The pmos well reaches two thirds of the way down, which
+# splits that fringe between psense to vss and nsink to vdd.
+nsink_top = max(strip.top for piece in rows["n11"]["placed"] for strip in piece["strips"])
 psense_bottom = min(strip.bottom for piece in rows["p1"]["placed"] for strip in piece["strips"])
 well(band_end + 2.0, nsink_top + (psense_bottom - nsink_top) / 3, EDGE_ROOM + 0.5, pmos_bottom)
 
@@ -532,6 +640,16 @@ for row in rows.values():
             continue
         rail = SHIELD[devices[name]["nodes"][1]]
         shield(rail, strips[0].left - reach_x, strips[-1].right + reach_x, low, high, strips[0].center().y)
+        if name in ("xmsource", "xmsink"):
+            # the gates too, with a notch round the drain on nn
+            low, high = strips[0].bottom - 0.4, strips[0].top + 0.4
+            if row["flip"]:
+                high += 0.5
+            else:
+                low -= 0.5
+            for left, right in ((strips[0].left - reach_x, strips[1].left - NOTCH),
+                                (strips[1].right + NOTCH, strips[2].right + reach_x)):
+                shield(rail, left, right, low, high, strips[0].center().y)
 
 nn_end = min(tracks["nn"]["pins"]) - 0.8
 low, high = tracks["vcm_low"]["y"], tracks["vcm_high"]["y"]
@@ -576,13 +694,13 @@ hole = kdb.Box(um(island[0] - 0.8), um(island[1] - 0.8), um(island[2] + 0.8), um
 
 # Magic leaves about 13 aF/um of a bottom plate's outer edge on the substrate even over the metal4
 # plate, 16 fF around the array, so a vcm ring on metal5 takes that fringe
-nn_plates = kdb.Region(kdb.Box(um(ARRAY_X), um(ARRAY_Y), um(WIDTH - OVERHANG), um(HEIGHT - OVERHANG)))
+nn_plates = kdb.Region(kdb.Box(um(ARRAY_X), um(ARRAY_Y), um(WIDTH - OVERHANG), um(ARRAY_TOP)))
 nn_plates += kdb.Region(kdb.Box(*[um(value) for value in tab]))
 nn_plates.merge()
 ring = nn_plates.sized(um(1.6)) - nn_plates.sized(um(0.6))
 top.shapes(layer["Metal5"]).insert(ring)
 inner, outer = ARRAY_X - 1.1, WIDTH - OVERHANG + 1.1
-lower, upper = ARRAY_Y - 1.1, HEIGHT - OVERHANG + 1.1
+lower, upper = ARRAY_Y - 1.1, ARRAY_TOP + 1.1
 for index in range(int((upper - lower) / 12.0)):
     y = lower + 6.0 + index * 12.0
     if all(abs(y - cut) > 3.0 for cut in cuts) and abs(y - level) > 6.0:
@@ -621,5 +739,7 @@ for name, entry in tracks.items():
 port_y.update({"vcm": tracks["vcm_low"]["y"], "nn": tracks["nn"]["y"]})
 for net, level in port_y.items():
     top.shapes(layer["Metal3.text"]).insert(kdb.Text(net, kdb.Trans(um(0.5), um(level))))
+for net, x in PORT_X.items():
+    top.shapes(layer["Metal3.text"]).insert(kdb.Text(net, kdb.Trans(um(x), um(0.2))))
 
 drawing.write(OUTPUT)
