@@ -35,7 +35,7 @@ foreach sign 1 -1
   alterparam fast_rise = 1m
   alterparam fast_fall = 3m
   reset
-  tran 5u 9m
+  tran 5u 7m
   write fast_settle.raw v(out) v(xch.nn) v(fast)
 end
 .endc

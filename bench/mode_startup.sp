@@ -9,6 +9,9 @@ vss vss 0 0
 * the chip's bias sinks iref through an nmos mirror
 isink 0 sinkd dc 1u pwl(0 0 100u 1u)
 xsinkd sinkd sinkd vss vss sg13_hv_nmos w=4u l=4u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
+* the chip's bias line to the array, without which the sink's gate stopped the transient
+* with a timestep too small
+csinkd sinkd vss 1p
 xsinkm iref sinkd vss vss sg13_hv_nmos w=4u l=4u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
 riref iref vss 100meg
 vcmq vcmq 0 dc {vdd/2} pwl(0 0 100u {vdd/2})

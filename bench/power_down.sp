@@ -6,6 +6,9 @@ vss vss 0 0
 * the chip's bias sinks iref through an nmos mirror, through an ammeter
 isink 0 sinkd 1u
 xsinkd sinkd sinkd vss vss sg13_hv_nmos w=4u l=4u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
+* the chip's bias line to the array, without which the sink's gate stopped the transient
+* with a timestep too small
+csinkd sinkd vss 1p
 xsinkm iref_sink sinkd vss vss sg13_hv_nmos w=4u l=4u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
 viref iref iref_sink 0
 riref iref vss 100meg
@@ -22,8 +25,11 @@ rfast fast_drive fast 1k
 .include netlist/channel.spice
 
 * the tone starts 1 ms before the wake, so the power-down itself runs in long steps
+* A second run without it gives out's own wake transient, which the post takes off the first,
+* because fast's release steps out's level within one tone period.
+.param tone=100u
 vsn sn vcm dc 0
-vsp sp sn dc 0 ac 1 sin(0 100u 1k 100m)
+vsp sp sn dc 0 ac 1 sin(0 {tone} 1k 100m)
 xep sp inp electrode
 xen sn inn electrode
 xch vdd vss iref vcm inp inn out fast pd channel
@@ -41,5 +47,9 @@ ac lin 3 900 1.1k
 write power_down.raw v(out) v(sp) v(sn)
 tran 20u 108m
 write power_down.raw v(out) v(xch.nn) v(vcm) i(vdd) i(vcmq) i(viref) i(vpd) i(vfast)
+alterparam tone = 0
+reset
+tran 20u 108m
+write power_down.raw v(out) v(xch.nn)
 .endc
 .end

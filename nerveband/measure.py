@@ -245,21 +245,6 @@ def time_within(t, v, t_start, level, tol_v, hold):
     return float(settled - t_start)
 
 
-def level_time(t, v, f_tone, t_start, level, tol_v):
-    """Time after t_start from which the level under the tone stays within tol_v of level.
-
-    Resolution is one tone period, and the last period must be within.
-    """
-    starts, _, levels = _period_fits(t, v, f_tone, t_start)
-    outside = np.flatnonzero(np.abs(levels - level) > tol_v)
-    if outside.size == 0:
-        return 0.0
-    if outside[-1] == len(levels) - 1:
-        raise MeasurementError(f"level is {abs(levels[-1] - level) * 1e3:.2f} mV away in the "
-                               "last period")
-    return float(starts[outside[-1] + 1] - t_start)
-
-
 def worst(values, larger_is_worse=True):
     """The worst of several figures of one kind."""
     values = np.asarray(values, dtype=float).ravel()

@@ -11,7 +11,7 @@ import sys
 import numpy as np
 
 from .measure import (MeasurementError, corners, gain_db_at, integrated_noise, loop_crossings,
-                      level_time, output_swing, phase_margin, recovery_time, servo_transfer,
+                      output_swing, phase_margin, recovery_time, servo_transfer,
                       settling_time, tian_loop_gain, time_within, worst)
 from .blocks import noise_groups
 from .coupling import NetlistError
@@ -365,8 +365,9 @@ def power_down():
     check_rest([op_plot])
     sweep = plots_of(plots, "AC Analysis", 1)[0]
     reference = gain_db_at(sweep["frequency"].real, differential_gain(sweep), TONE_HZ)
-    run = plots_of(plots, "Transient Analysis", 1)[0]
+    run, quiet = plots_of(plots, "Transient Analysis", 2)
     time, out, nn = run["time"].real, run["v(out)"].real, run["v(xch.nn)"].real
+    quiet_out = np.interp(time, quiet["time"].real, quiet["v(out)"].real)
 
     window = (time >= PD_CURRENT_WINDOW_S[0]) & (time < PD_CURRENT_WINDOW_S[1])
     if np.count_nonzero(window) < 10:
@@ -385,9 +386,11 @@ def power_down():
     figure("nn_in_pd_mv", (value_at(time, nn, WAKE_S - 0.1e-3) - value_at(time, nn, NN_BEFORE_S)) * 1e3)
 
     figure("ac_gain_db", reference)
-    figure("wake_tone_ms", recovery_time(time, out, TONE_HZ, TONE_V, WAKE_S, reference) * 1e3)
-    figure("wake_settle_ms", level_time(time, out, TONE_HZ, WAKE_S, op_plot["v(out)"].real[0],
-                                        SETTLED_V) * 1e3)
+    figure("wake_tone_ms", recovery_time(time, out - quiet_out, TONE_HZ, TONE_V, WAKE_S,
+                                         reference) * 1e3)
+    figure("wake_settle_ms", time_within(quiet["time"].real, quiet["v(out)"].real, WAKE_S,
+                                         op_plot["v(out)"].real[0], SETTLED_V,
+                                         SETTLED_HOLD_S) * 1e3)
 
 
 PD_RELEASE_S = 5e-3

@@ -7,6 +7,7 @@ from scipy.integrate import quad
 from conftest import run_ngspice
 from nerveband.measure import (MeasurementError, corners, gain_db_at, integrated_noise, loop_crossings,
                                output_swing, phase_margin, recovery_time, servo_transfer, settling_time,
+                               time_within,
                                tian_loop_gain, tone_gains, worst)
 from nerveband.rawfile import find_plot, read_raw, select_plots
 
@@ -491,3 +492,36 @@ def test_garbled_swing_sweep_raises():
         output_swing(SWING_SWEEP, broken)
     with pytest.raises(MeasurementError, match="between 0 and 1"):
         output_swing(SWING_SWEEP, out, tolerance=1.5)
+
+
+def exponential(tau, sign=1):
+    t = np.linspace(0, 20e-3, 20001)
+    v = 1.65 + sign * 0.5 * np.exp(-np.clip(t - 1e-3, 0, None) / tau) * (t >= 1e-3)
+    return t, v
+
+
+@pytest.mark.parametrize("sign", [1, -1])
+def test_time_within_known_exponential(sign):
+    # 0.5 V decaying to 10 mV takes tau ln 50
+    tau = 1e-3
+    found = time_within(*exponential(tau, sign), 1e-3, 1.65, 10e-3, 2e-3)
+    assert found == pytest.approx(tau * math.log(50), abs=2e-6)
+
+
+def test_time_within_slower_is_later():
+    fast = time_within(*exponential(0.5e-3), 1e-3, 1.65, 10e-3, 2e-3)
+    slow = time_within(*exponential(2e-3), 1e-3, 1.65, 10e-3, 2e-3)
+    assert slow == pytest.approx(4 * fast, rel=1e-3)
+
+
+def test_time_within_fails_when_still_outside_or_cut_short():
+    t, v = exponential(5e-3)
+    with pytest.raises(MeasurementError, match="end of the record"):
+        time_within(t, v, 1e-3, 1.65, 1e-3, 2e-3)
+    with pytest.raises(MeasurementError, match="needs"):
+        time_within(*exponential(2e-3), 1e-3, 1.65, 10e-3, 12e-3)
+    with pytest.raises(MeasurementError):
+        time_within(t[:5], v[:5], 0.0, 1.65, 10e-3, 0.0)
+    v[100] = np.nan
+    with pytest.raises(MeasurementError):
+        time_within(t, v, 1e-3, 1.65, 10e-3, 2e-3)
