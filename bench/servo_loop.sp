@@ -47,6 +47,8 @@ xcopy_tailc copy_tail_drain copy_tail_cgate copy_tail_mid vdd sg13_hv_pmos w=1u 
 .nodeset v(xservo.keep_sense_1)={vdd-0.015} v(xservo.keep_sense_2)={vdd-0.034} v(xservo.keep_sense_3)={vdd-0.062}
 .nodeset v(xservo.divref_1)={vdd-0.0068} v(xservo.divref_2)={vdd-0.015} v(xservo.divref_3)={vdd-0.027} v(xservo.divref_4)={vdd-0.046}
 .nodeset v(xservo.divsense_1)=0.0065 v(xservo.divsense_2)=0.015 v(xservo.divsense_3)=0.026 v(xservo.divsense_4)=0.045
+.nodeset v(xservo.fast_b)={vdd*(1-fast_level)} v(xservo.fast_buf)={vdd*fast_level} v(xservo.fast_gate)={vdd-1.07*fast_level} v(xservo.fast_slew)={vdd} v(xservo.tail_fs)={vdd-0.26*fast_level} v(xservo.pd_b)={vdd}
+.nodeset v(xbias.pd_b)={vdd} v(xbias.iref_sw)={vdd-1.07}
 
 .control
 set num_threads=1

@@ -42,6 +42,8 @@ xen vcm inn electrode
 .nodeset v(xservo.keep_sense_1)={vdd-0.015} v(xservo.keep_sense_2)={vdd-0.034} v(xservo.keep_sense_3)={vdd-0.062}
 .nodeset v(xservo.divref_1)={vdd-0.0068} v(xservo.divref_2)={vdd-0.015} v(xservo.divref_3)={vdd-0.027} v(xservo.divref_4)={vdd-0.046}
 .nodeset v(xservo.divsense_1)=0.0065 v(xservo.divsense_2)=0.015 v(xservo.divsense_3)=0.026 v(xservo.divsense_4)=0.045
+.nodeset v(xservo.fast_b)={vdd} v(xservo.fast_buf)=0 v(xservo.fast_gate)={vdd} v(xservo.fast_slew)={vdd} v(xservo.tail_fs)={vdd} v(xservo.pd_b)={vdd}
+.nodeset v(xbias.pd_b)={vdd} v(xbias.iref_sw)={vdd-1.07}
 .nodeset v(xddaf.o1)=0.66 v(xddaf.o1x)=1.05
 .nodeset v(xddaf.x1.tail_a)={vdd/2+0.69}
 .nodeset v(xddaf.x1.tail_b)={vdd/2+0.69}
