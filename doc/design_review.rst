@@ -402,23 +402,34 @@ that will cover them.
      - Fast settle by extra output devices moves out's resting level by up to
        5 mV when it is released, and lowers a mirror pole.
      - medium
-     - Not built yet: the plan switches a second tail leg into the servo pair,
-       so the output ratios stay.
-     - ``fast_settle`` over the mismatch samples, and the servo loop's margin
-       with fast high.
+     - A leg of fourteen tail units is switched into the servo's tail at its
+       cascode's gate, so the output ratios stay. Gm_s rises only 6.6 times,
+       because the pair leaves weak inversion, so the 1:14 pairs were made
+       30 um long to hold the rest shift. Out moves by at most 3.28 mV over ten
+       samples when fast falls, and the servo loop keeps 81.7 deg with fast
+       high, on the tile at tt.
+     - ``fast_settle`` (fast_release_shift over ten samples at tt) and
+       ``servo_loop`` (fast_servo_margin), rows of signoff/channel.toml.
    * - D3
      - A pull-down on pd that draws at most 10 nA would be 360 MOhm, and out
        held away from vcm draws current through the divider.
      - medium
-     - Not built yet: a keeper gated by each pin's inverter, out held at vcm.
-     - ``power_down``, the current summed over every pin at 3.6 V and 70 C.
+     - A 1 by 20 um keeper gated by each pin's inverter and a 4 by 4 um gate
+       to vss on each pin. Power-down holds out at vcm, opens iref and holds
+       the DDA's o1 at vss. The sum over vdd, vcm, iref and both pins is
+       0.10 nA at fast on the tile.
+     - ``power_down`` (pd_current at fast) and ``mode_startup`` (pins floating
+       at power-up, floating_pins).
    * - D4
      - A 5 mV droop of nn in 100 ms of power-down needs more than the 5 ms
        wake budget at slow.
      - medium
-     - Not built yet: a droop budget under 1 mV in 100 ms, and fast held high
-       for the first 2 ms of waking.
-     - ``power_down`` with 100 ms of pd at the fast corner.
+     - psense is pulled to vdd and nsink to vss, so both output devices are
+       off, and waking holds fast high for 2 ms. nn droops 0.80 mV in 100 ms
+       at fast (8.0 mV/s), the tone is in band 1 ms after the wake and out is
+       within 10 mV of rest after 0.27 ms.
+     - ``power_down`` (pd_droop at fast, wake_tone and wake_settle at every
+       corner).
    * - D5
      - The stability bench breaks the loop between the leaves, so no margin
        carried the tile's wiring on out.
@@ -428,3 +439,55 @@ that will cover them.
        junctions included. The margin is 68.6, 73.7 and 61.5 deg at tt, slow
        and fast.
      - ``stability`` and ``make coupling`` (out to vss).
+
+Drawn tile
+----------
+
+The drawn tile was reviewed against its flat extraction and the CI runs of
+commit a4415b9. Each repair below was made before the modes were drawn.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 28 8 34 25
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix as built
+     - Covered by
+   * - T0
+     - A clean-clone CI run failed once in two in a fault build, because
+       parallel KLayout runs shared the PCell library's preprocessed modules in
+       the temporary folder.
+     - high
+     - ``make layout`` gives every KLayout run a TMPDIR of its own.
+     - Every ``signoff run`` with a ``make layout`` fault build in CI.
+   * - T2
+     - psense, a servo node at 1 nA, had 56.3 fF to vcm under the C_s plate, so
+       PSRR from vdd was 74.5 dB at fast.
+     - medium
+     - psense shielded on vdd and nsink on vss. On the tile psense has 4.99 fF
+       to vcm and 6.53 fF to vss, nsink 6.22 fF to vcm and 2.74 fF to vdd.
+       PSRR from vdd is 79.4 dB at tt. psense to vss and nsink to vcm stay
+       over their 5 fF in signoff/pending.
+     - ``psrr`` and ``make coupling``.
+   * - T1
+     - nn's 8.14 fF to o1 was budgeted as signal coupling, but o1 follows vss.
+     - medium
+     - ``make coupling`` prints nn's vss sum (18.0 fF against 10 fF, pending
+       until the second DDA) and its vdd sum (3.9 fF against 7 fF).
+     - ``make coupling`` and tests/test_coupling.py.
+   * - T3
+     - Mismatch was shown only at tt.
+     - low
+     - ``make mismatch`` runs ac, offset and cmrr with 100 samples at tt, slow
+       and fast.
+     - ``make mismatch``, outside CI.
+   * - T4
+     - ``make tt`` took 3 min 16 s on a fresh clone, most of it in 100 ms
+       transients while the servo settles in at most 29 ms.
+     - low
+     - step and startup end at 42 ms, which leaves 12 ms past the slowest
+       settling over the crossings.
+     - ``step`` and ``startup`` in CI, whose settling check fails a record cut
+       before the level stops moving.

@@ -356,3 +356,23 @@ Planted DDA fault patch out of date
    The pair-well fault's patch had a stale hunk header (line 223 against the
    real 197) and applied only with an offset. It was regenerated when the DDA
    gained its power-down device, with the same deliberate bug.
+
+Diode rows beside a plate cut
+   The first layout of the 30 um 1:14 pairs put a slit of the Metal4 plate
+   between two nsink diode rows and another beside psense's diodes, and nsink
+   to vcm rose to 10.1 fF. The diodes now sit between dref rows, a tie and a
+   blank buffer, so no diode faces a cut, which left 6.22 fF. A third vdd tie
+   row under the C_s array added 0.9 fF from nn to vdd and was dropped.
+
+Riser vias shorted the shielded nodes to their roofs
+   The first risers of psense and nsink used the spine helper, whose Via2 tied
+   each node to its own-rail roof. The shielded tracks are already on Metal2,
+   so the risers now take no via. A Metal1 tap to the nsink walls' vss crossed
+   psense's well and floor and shorted vdd to vss in LVS, so the walls take vss
+   from the tie nearest the column's foot.
+
+Mode nodes without nodesets
+   With the servo drawn, headroom and servo_dc fell back to a transient
+   operating point at slow in the first CI run, because the leg's gate, its
+   slew node and the pins' inverter outputs had no nodesets. Every bench that
+   instances the servo or the channel sets them.
