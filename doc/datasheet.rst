@@ -46,6 +46,8 @@ Pins
    inp, input, electrode
    inn, input, reference electrode
    out, output, "vcm + 20 (inp - inn) in band, into the next stage"
+   fast, "input, vdd logic", "high: fast settle; held low by a keeper when floating"
+   pd, "input, vdd logic", "high: powered down; held low by a keeper when floating"
 
 Operating conditions
 --------------------

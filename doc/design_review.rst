@@ -292,7 +292,10 @@ layout was drawn.
        moves f_high by only 14%, inside 3.5 to 7 kHz at every corner.
      - low
      - A C2 unit typed 5.9 um wide in place of 52.9 um keeps a ninth of its
-       area and moves f_high to 7.5 kHz at fast, which spec:f_high catches.
+       area and moved f_high to 7.5 kHz at fast, which spec:f_high caught. Once
+       the servo's 30 um output pairs lowered the upper corner by 4.5%, it gave
+       6.98 kHz, so the slip is now copied to a second unit (8.0 kHz at tt,
+       9.6 kHz at fast).
        The model's f_high moves with it, since both read the same netlist.
      - tests/faults/c2_dropped_digit.patch, a [[fault]] of
        signoff/channel.toml, caught in every signoff run since commit

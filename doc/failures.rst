@@ -376,3 +376,17 @@ Mode nodes without nodesets
    operating point at slow in the first CI run, because the leg's gate, its
    slew node and the pins' inverter outputs had no nodesets. Every bench that
    instances the servo or the channel sets them.
+
+C2 fault no longer caught
+   The first CI run with the 30 um servo output pairs failed its faults check.
+   The C2 unit with a dropped digit moved the upper corner to only 6.98 kHz at
+   fast, because the pairs' lower pole had taken the corner down by 4.5%. The
+   planted slip is now copied to a second unit, which moves it to 8.0 kHz at tt
+   and 9.6 kHz at fast.
+
+Noise shares lost the mode devices
+   In the same run the noise bench failed at every corner, because the mode
+   devices on pd and fast touch no inner net and nerveband/blocks.py placed pd
+   as an inner net of three blocks. fast and pd are shared nets now, and a
+   device on only out, vcm, pd and vss, or on fast and vss, belongs to the
+   servo.

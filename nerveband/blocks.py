@@ -10,8 +10,10 @@ from pathlib import Path
 from .coupling import NetlistError, joined_lines
 
 PREFIXES = {"xdda_": "dda", "xservo_": "servo", "xfb_": "divider", "xbias_": "bias"}
-SHARED = {"vdd", "vss", "iref", "vcm", "inp", "inn", "out", "nn", "tap", "vbp", "vbpc"}
-BIAS_NETS = {"vdd", "vss", "iref", "vbp", "vbpc"}
+SHARED = {"vdd", "vss", "iref", "vcm", "inp", "inn", "out", "nn", "tap", "vbp", "vbpc", "fast", "pd"}
+BIAS_NETS = {"vdd", "vss", "iref", "vbp", "vbpc", "pd"}
+# the servo holds out at vcm in power-down and carries the fast pin's capacitor
+SERVO_NETS = [{"out", "vcm", "pd", "vss"}, {"fast", "vss"}]
 CAPACITORS = {frozenset(("nn", "vcm")): "servo", frozenset(("tap", "out")): "divider"}
 HIERARCHICAL = re.compile(r"\.xch\.(xdda|xservo|xfb|xbias)\.")
 FLAT = re.compile(r"\.xch\.(x[0-9]+)\.")
@@ -53,6 +55,9 @@ def _rule_block(devices, members):
     if models == {"cap_cmim"} and len(members) == 1 and frozenset(nets) in CAPACITORS:
         return CAPACITORS[frozenset(nets)]
     named = {net for net in nets if net in SHARED}
+    mos = models <= {"sg13_hv_pmos", "sg13_hv_nmos"}
+    if mos and any(named == servo for servo in SERVO_NETS):
+        return "servo"
     if named and named <= BIAS_NETS and models <= {"rppd", "sg13_hv_pmos", "sg13_hv_nmos"}:
         return "bias"
     return None

@@ -66,3 +66,14 @@ def test_noise_groups_read_the_run_folder(tmp_path, text):
 def test_flat_names_without_cells_fail(tmp_path):
     with pytest.raises(NetlistError, match="cannot read"):
         noise_groups(["onoise_n.xch.x4.nsg13_hv_pmos"], tmp_path)
+
+
+@pytest.mark.parametrize("line, block", [
+    ("X30 out pd vcm vss sg13_hv_nmos w=2u l=1u ad=1p pd=1u as=1p ps=1u", "servo"),
+    ("X30 vss fast vss vss sg13_hv_nmos w=4u l=4u ad=1p pd=1u as=1p ps=1u", "servo"),
+    ("X30 xservo_pd_b pd vss vss sg13_hv_nmos w=1u l=1u ad=1p pd=1u as=1p ps=1u", "servo"),
+    ("X30 vss pd vss vss sg13_hv_nmos w=4u l=4u ad=1p pd=1u as=1p ps=1u", "bias"),
+    ("X30 iref pd xbias_iref_sw vdd sg13_hv_pmos w=2u l=1u ad=1p pd=1u as=1p ps=1u", "bias"),
+])
+def test_mode_devices_in_their_blocks(text, line, block):
+    assert device_blocks(text.replace(".ends channel", line + "\n.ends channel"))["x30"] == block

@@ -22,9 +22,18 @@ and absorbs the electrodes' DC offset.
             +----------->| nn             |                  R1   rppd
             |            +----------------+                  |
             |                                                vcm
-            +--- nn <--- servo: Gm_s on (vcm - out), 1:1120 division, C_s to vcm
- iref (1 uA out of the pin) --- bias: cascode PMOS mirror ---> vbp, vbpc
+            +--- nn <--- servo: Gm_s on (vcm - out), 1:1120 division, C_s to vcm   <-- fast, pd
+ iref (1 uA out of the pin) --- bias: cascode PMOS mirror ---> vbp, vbpc           <-- pd
 ```
+
+Two vdd-level pins set the channel's modes. A floating pin is held low by a
+keeper, which is normal recording.
+
+| fast | pd | Mode |
+|---|---|---|
+| low | low | normal recording |
+| high | low | fast settle: a second tail leg of fourteen units in the servo raises its output range fifteen times and Gm_s about 6.6 times, so out is back within 10 mV of rest about 1.8 ms after a 50 mV electrode step |
+| either | high | power-down: vbp and vbpc at vdd, iref open, out held at vcm and C_s holding nn. The chip's controller wakes a channel by releasing pd with fast high for the first 2 ms |
 
 The DDA's nn pin is shielded by tracks on its sh pin, which the channel ties to
 vcm. The whole channel is drawn as one tile (see Layout).
@@ -138,19 +147,23 @@ SIGNOFF PASS on every configuration. `make release` runs `signoff run
   is near a substrate tie. The specification asks that every part is within
   20 um. layout/lu_b.py measures that form (N+ active outside an n-well, less
   the ties grown by 20 um, must be empty) and prints the farthest N+ point's
-  distance to its nearest tie: 9.15 um in the DDA, 10.20 um in the servo and in
-  the tile. The bias and the divider have no N+ outside a well, which the script
-  says.
+  distance to its nearest tie: 9.15 um in the DDA, 5.00 um in the bias and
+  17.6 um in the servo and in the tile. The divider has no N+ outside a well,
+  which the script says.
 - `make coupling` extracts the tile and prints the capacitance between the nets
   that the plan budgets, wiring and zero-bias device junctions apart
   (nerveband/coupling.py). The datasheet carries the table.
 
-Four planted faults are [[fault]] entries, each a patch in tests/faults that
+Five planted faults are [[fault]] entries, each a patch in tests/faults that
 signoff applies to a copy. R1 with a dropped digit is caught by the gain row and
-one C2 unit with a dropped digit in its width by the upper-corner row at fast.
+two C2 units with a dropped digit in their width (the slip copied to the next line) by
+the upper-corner row at tt and fast.
 The divider's layout takes each size from its schematic, so both slips are
 drawn too and LVS still matches. A feedback-pair well tied to the other pair's
-tail in layout/dda.py is caught by LVS.
+tail in layout/dda.py is caught by LVS. fast_b and fast_buf swapped on the gates of the
+fast leg's switches, so the leg is on while fast is low, raise f_low to about
+530 Hz at tt and are caught by the lower-corner row; the servo's layout takes each
+gate's net from its schematic, so this slip is drawn too.
 
 Not checked:
 
@@ -201,7 +214,12 @@ sign) at the three corners, `make lu-b` measures LU.b on every drawn cell,
 row and block bench at the nine crossings (31 minutes on 8 cores).
 `make thd` and `make noise-record` run the model's long records at tt, slow and
 fast (under a minute each), and doc/model_records.rst records their results.
-`make layout` draws every cell into build/gds. `make curves` runs the ac bench
+`make mismatch` runs ac, offset and cmrr with 100 mismatch samples at tt, slow
+and fast, and `make step-train` runs the model's step-train record.
+`make layout` draws every cell into build/gds and writes the tile's LEF,
+build/lef/channel.lef (layout/lef.py: its size, each labelled port's metal as a
+pin, the rest of each metal layer as obstruction), which tile.toml hands to
+signoff's lef check. The LEF is built, never committed. `make curves` runs the ac bench
 at tt, slow and fast and the noise, step and startup benches at tt into
 build/curves, and nerveband/curves.py draws from those runs and from the GDS the
 pictures in doc (ac_corners.png, noise_density.png, step_startup.png,
