@@ -142,6 +142,50 @@ the divider's resistors (2.74 uVrms) and the servo (2.41 uVrms, mostly below
 touches (nerveband/blocks.py), since the flat extraction renames the devices.
 The electrodes' own thermal noise falls below the divider's above 250 Hz.
 
+Modes
+-----
+
+The channel has two modes besides normal recording, each set by a vdd-level pin
+that an sg13_hv inverter reads. Each pin has a keeper, a 1 by 20 um NMOS to vss
+gated by the pin's inverter, which holds a floating pin low and draws nothing
+while the pin is driven high, and a 4 by 4 um NMOS gate to vss, so a floating
+pin powers up low. A floating pin is normal recording.
+
+.. csv-table::
+   :header: "fast", "pd", "Mode"
+
+   low, low, "normal recording"
+   high, low, "fast settle: a leg of fourteen tail units joins the servo's tail"
+   either, high, "powered down: vbp and vbpc at vdd, iref open, out held at vcm, the DDA's o1 at vss, C_s holding nn"
+
+The chip's controller wakes a channel by releasing pd with fast high for the
+first 2 ms. With fast high the servo's output range and slew rise fifteen
+times and Gm_s about 6.6 times, because the servo's pair leaves weak inversion,
+and the servo loop's crossover moves from 85 to 566 Hz at tt.
+
+The figures below are extracted, from ``signoff sim signoff/channel.toml`` of the
+mode benches on the tile at commit 3a84995 (runs build/t1 and build/t2
+of 2026-12-24; later commits changed no device). The
+release shift is the worst of ten mismatch samples at tt, from the servo's
+redraw run.
+
+.. csv-table::
+   :header: "Parameter", "Limit", "Source", "tt", "slow", "fast"
+
+   "out within 10 mV of rest after a 50 mV step, fast high 2 ms (ms)", "at most 4", extracted, 1.80, "", ""
+   "Shift of out when fast falls, 10 samples (mV)", "at most 5", extracted, 3.28, "", ""
+   "Servo loop margin with fast high (deg)", "at least 45", extracted, 81.7, "", ""
+   "Current in power-down, vdd, vcm, iref and pins (nA)", "at most 10 at fast", extracted, 0.004, 0.003, 0.104
+   "nn droop in 100 ms of power-down (mV)", "at most 1 at fast", extracted, 0.75, 0.57, 0.80
+   "Tone within 1 dB after the wake (ms)", "at most 1", extracted, 1, 0, 1
+   "out within 10 mV of rest after the wake (ms)", "at most 5", extracted, 0.29, 0.33, 0.27
+   "Pins after power-up, both floating (V)", "at most 0.3", extracted, 7e-9, 7e-9, 8e-9
+   "Tone within 1 dB after power-up, pins floating (ms)", "", extracted, 6, 7, 1
+   "Off leg's leakage into the tail (pA), against a 140 nA tail", "", schematic, 0.20, 0.005, 15
+
+``make crossings`` and ``make mismatch`` were not run with the modes drawn, and
+doc/crossings.rst still records the run at commit 8c322b3 without them.
+
 Mismatch
 --------
 
