@@ -10,7 +10,7 @@ MODE_BENCHES := fast_settle servo_loop power_down mode_startup
 CELLS := dda bias feedback servo channel
 JOBS := $(shell nproc)
 
-.PHONY: setup tt blocks crossings mismatch curves thd noise-record step-train test pytest layout lu-b coupling signoff release pending
+.PHONY: setup tt blocks crossings mismatch curves thd noise-record step-train test pytest layout lu-b wide-space coupling signoff release pending
 
 # a venv of its own, because an externally managed python refuses pip
 setup: $(VENV)/.installed
@@ -88,6 +88,11 @@ pytest: setup
 lu-b: setup layout
 	@for cell in $(CELLS); do echo "== lu_b $$cell"; $(PYTHON) layout/lu_b.py build/gds/$$cell.gds || exit 1; done
 
+# the specification's spaces beside wide metal on every drawn cell and the tile, which the kit's
+# deck does not report where the wide line's own polygon shields its neighbour
+wide-space: setup layout
+	@for cell in $(CELLS); do echo "== wide_space $$cell"; $(PYTHON) layout/wide_space.py build/gds/$$cell.gds || exit 1; done
+
 # capacitance between the tile's nets against their budgets
 coupling: setup layout
 	signoff extract signoff/tile.toml channel
@@ -110,7 +115,7 @@ pending:
 	@echo "== signoff/pending"
 	@cat signoff/pending
 
-test: setup pytest lu-b blocks signoff coupling pending
+test: setup pytest lu-b wide-space blocks signoff coupling pending
 
 KLAYOUT := KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz
 

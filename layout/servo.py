@@ -460,6 +460,8 @@ for (net, x), (low, high) in reach.items():
 
 SPACE = 0.24
 WIDE_SPACE = 0.6
+# M1.e: Metal1 beside a line wider than 0.3 um, over a run above 1 um
+M1_WIDE_SPACE = 0.22
 MARGIN = 0.6
 # magic counts the fringe of an edge out to 8 um, so roofs and floors reach well past their tracks
 FRINGE = 3.0
@@ -563,16 +565,16 @@ psense_bottom = min(strip.bottom for piece in rows["p1"]["placed"] for strip in 
 well(band_end + 2.0, nsink_top + (psense_bottom - nsink_top) / 3, EDGE_ROOM + 0.5, pmos_bottom)
 
 # a floor on metal1 where a track passes over the other rail's substrate or well, clear of the
-# other node's tracks
+# other node's tracks; the floor is wide, so it keeps M1.e's space from the gate plate
 for entry in tracks.values():
     net, level = entry["net"], entry["y"]
     if net not in SHIELD or (net == "psense") == (level > pmos_bottom):
         continue
     start = entry["span"][0]
     if entry["devices"] > level:
-        low, high = level - FLOOR, entry["bar"] - 0.2
+        low, high = level - FLOOR, entry["bar"] - M1_WIDE_SPACE
     else:
-        low, high = entry["bar"] + 0.2, level + FLOOR
+        low, high = entry["bar"] + M1_WIDE_SPACE, level + FLOOR
     for other in tracks.values():
         if other["net"] in SHIELD and other["net"] != net and other["span"][1] > start:
             if other["y"] < level:

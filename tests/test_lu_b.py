@@ -6,32 +6,9 @@ import sys
 import klayout.db as db
 import pytest
 
-from conftest import CASES, ROOT
+from conftest import ROOT, write_case
 
 SCRIPT = ROOT / "layout" / "lu_b.py"
-LINE = re.compile(r"^(\d+)/(\d+)\s+(\S+)\s+(\S+)\s+(\S+)\s+(\S+)$")
-
-
-def write_case(name, folder, mirror=False):
-    """Turn a case of rectangles in um into a GDS with one top cell."""
-    layout = db.Layout()
-    layout.dbu = 0.001
-    top = layout.create_cell("TOP")
-    for number, text in enumerate((CASES / name).read_text().splitlines(), 1):
-        text = text.split("#", 1)[0].strip()
-        if not text:
-            continue
-        match = LINE.match(text)
-        if match is None:
-            raise ValueError(f"{name}:{number}: cannot parse {text!r}")
-        layer, datatype = int(match[1]), int(match[2])
-        x1, y1, x2, y2 = (float(value) for value in match.groups()[2:])
-        if mirror:
-            x1, x2 = -x2, -x1
-        top.shapes(layout.layer(layer, datatype)).insert(db.DBox(x1, y1, x2, y2))
-    path = folder / (name.replace(".txt", "_mirrored.gds" if mirror else ".gds"))
-    layout.write(str(path))
-    return path
 
 
 def run_check(path):
