@@ -39,6 +39,49 @@ def write_case(name, folder, mirror=False, turn=False):
     return path
 
 
+BROKEN_LAYOUTS = ["absent", "noise", "empty", "text", "truncated", "no_cell", "two_tops"]
+
+
+def write_broken_layout(kind, folder):
+    """A GDS that no layout check can read or judge, and the message it must give."""
+    path = folder / f"{kind}.gds"
+    contents = {"noise": bytes(range(256)) * 16, "empty": b"", "text": b"not a layout\n"}
+    if kind == "absent":
+        return path, "no such file"
+    if kind in contents:
+        path.write_bytes(contents[kind])
+        return path, "cannot read layout"
+    layout = db.Layout()
+    names = {"no_cell": [], "truncated": ["TOP"], "two_tops": ["FIRST", "SECOND"]}[kind]
+    for name in names:
+        cell = layout.create_cell(name)
+        for layer in ((1, 0), (8, 0), (14, 0)):
+            cell.shapes(layout.layer(*layer)).insert(db.DBox(0, 0, 1, 1))
+    layout.write(str(path))
+    if kind == "truncated":
+        whole = path.read_bytes()
+        path.write_bytes(whole[:len(whole) // 2])
+        return path, "cannot read layout"
+    return path, {"no_cell": "no top cell", "two_tops": "expected one"}[kind]
+
+
+def run_layout_check(script, path):
+    result = subprocess.run([sys.executable, str(script), str(path)], stdout=subprocess.PIPE,
+                            stderr=subprocess.PIPE, text=True, timeout=300)
+    return result.returncode, result.stdout, result.stderr
+
+
+def assert_cannot_run(script, path, message):
+    """A layout check that cannot judge its input exits 2, says fail, prints no figure
+    and gives the reason."""
+    status, stdout, stderr = run_layout_check(script, path)
+    name = script.stem
+    assert status == 2
+    assert re.findall(rf"^{name} = (\S+)$", stdout, re.MULTILINE) == ["fail"]
+    assert f"{name}_" not in stdout
+    assert message in stderr
+
+
 def run_ngspice(deck, folder):
     """Run a deck from tests/cases in folder and return its log."""
     # a missing simulator must fail the test, never skip it

@@ -1,20 +1,16 @@
 import math
 import re
-import subprocess
-import sys
 
-import klayout.db as db
 import pytest
 
-from conftest import ROOT, write_case
+from conftest import (BROKEN_LAYOUTS, ROOT, assert_cannot_run, run_layout_check,
+                      write_broken_layout, write_case)
 
 SCRIPT = ROOT / "layout" / "lu_b.py"
 
 
 def run_check(path):
-    result = subprocess.run([sys.executable, str(SCRIPT), str(path)], stdout=subprocess.PIPE,
-                            stderr=subprocess.PIPE, text=True, timeout=300)
-    return result.returncode, result.stdout, result.stderr
+    return run_layout_check(SCRIPT, path)
 
 
 def figure(stdout):
@@ -58,46 +54,9 @@ def test_end_tie_lists_the_far_part(tmp_path):
 
 # inputs that must never pass
 
-def assert_cannot_run(path, message):
-    status, stdout, stderr = run_check(path)
-    assert status == 2
-    assert verdict(stdout) == "fail"
-    assert "lu_b_farthest_um" not in stdout
-    assert message in stderr
-
-
-def test_missing_gds(tmp_path):
-    assert_cannot_run(tmp_path / "absent.gds", "no such file")
-
-
-@pytest.mark.parametrize("content", [bytes(range(256)) * 16, b"", b"not a layout\n"])
-def test_garbage_gds(tmp_path, content):
-    path = tmp_path / "garbage.gds"
-    path.write_bytes(content)
-    assert_cannot_run(path, "cannot read layout")
-
-
-def test_truncated_gds(tmp_path):
-    whole = write_case("lu_b_strip_end_tie.txt", tmp_path).read_bytes()
-    path = tmp_path / "truncated.gds"
-    path.write_bytes(whole[:len(whole) // 2])
-    assert_cannot_run(path, "cannot read layout")
-
-
-def test_gds_without_cells(tmp_path):
-    path = tmp_path / "empty.gds"
-    db.Layout().write(str(path))
-    assert_cannot_run(path, "no top cell")
-
-
-def test_two_top_cells(tmp_path):
-    layout = db.Layout()
-    for name in ("FIRST", "SECOND"):
-        cell = layout.create_cell(name)
-        cell.shapes(layout.layer(1, 0)).insert(db.DBox(0, 0, 1, 1))
-    path = tmp_path / "two_tops.gds"
-    layout.write(str(path))
-    assert_cannot_run(path, "expected one")
+@pytest.mark.parametrize("kind", BROKEN_LAYOUTS)
+def test_unreadable_or_unjudged_gds(tmp_path, kind):
+    assert_cannot_run(SCRIPT, *write_broken_layout(kind, tmp_path))
 
 
 @pytest.mark.parametrize("name, message", [
@@ -105,7 +64,7 @@ def test_two_top_cells(tmp_path):
     ("lu_b_tie_in_nwell.txt", "no substrate tie"),
 ])
 def test_layouts_without_the_parts(tmp_path, name, message):
-    assert_cannot_run(write_case(name, tmp_path), message)
+    assert_cannot_run(SCRIPT, write_case(name, tmp_path), message)
 
 
 def test_no_nplus_outside_a_well_passes_without_a_distance(tmp_path):

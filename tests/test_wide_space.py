@@ -1,20 +1,16 @@
 import re
-import subprocess
-import sys
 
-import klayout.db as db
 import pytest
 
-from conftest import ROOT, write_case
+from conftest import (BROKEN_LAYOUTS, ROOT, assert_cannot_run, run_layout_check,
+                      write_broken_layout, write_case)
 
 SCRIPT = ROOT / "layout" / "wide_space.py"
 RULES = ["M1.e", "M1.f"] + [f"M{n}.{k}" for n in range(2, 6) for k in "ef"] + ["TM2.bR"]
 
 
 def run_check(path):
-    result = subprocess.run([sys.executable, str(SCRIPT), str(path)], stdout=subprocess.PIPE,
-                            stderr=subprocess.PIPE, text=True, timeout=300)
-    return result.returncode, result.stdout, result.stderr
+    return run_layout_check(SCRIPT, path)
 
 
 def counts(stdout):
@@ -72,40 +68,10 @@ def test_places_and_verdict(tmp_path, name, rule, centre, mirror, turn):
 
 # inputs that must never pass
 
-def assert_cannot_run(path, message):
-    status, stdout, stderr = run_check(path)
-    assert status == 2
-    assert verdict(stdout) == "fail"
-    assert "wide_space_places" not in stdout
-    assert message in stderr
-
-
-def test_missing_gds(tmp_path):
-    assert_cannot_run(tmp_path / "absent.gds", "no such file")
-
-
-@pytest.mark.parametrize("content", [bytes(range(256)) * 16, b"", b"not a layout\n"])
-def test_garbage_gds(tmp_path, content):
-    path = tmp_path / "garbage.gds"
-    path.write_bytes(content)
-    assert_cannot_run(path, "cannot read layout")
-
-
-def test_gds_without_cells(tmp_path):
-    path = tmp_path / "empty.gds"
-    db.Layout().write(str(path))
-    assert_cannot_run(path, "no top cell")
-
-
-def test_two_top_cells(tmp_path):
-    layout = db.Layout()
-    for name in ("FIRST", "SECOND"):
-        cell = layout.create_cell(name)
-        cell.shapes(layout.layer(8, 0)).insert(db.DBox(0, 0, 1, 1))
-    path = tmp_path / "two_tops.gds"
-    layout.write(str(path))
-    assert_cannot_run(path, "expected one")
+@pytest.mark.parametrize("kind", BROKEN_LAYOUTS)
+def test_unreadable_or_unjudged_gds(tmp_path, kind):
+    assert_cannot_run(SCRIPT, *write_broken_layout(kind, tmp_path))
 
 
 def test_layout_without_metal(tmp_path):
-    assert_cannot_run(write_case("wide_space_no_metal.txt", tmp_path), "no metal")
+    assert_cannot_run(SCRIPT, write_case("wide_space_no_metal.txt", tmp_path), "no metal")
