@@ -494,3 +494,39 @@ commit a4415b9. Each repair below was made before the modes were drawn.
        settling over the crossings.
      - ``step`` and ``startup`` in CI, whose settling check fails a record cut
        before the level stops moving.
+
+Wide-metal spacing
+------------------
+
+A clean checkout of commit aa6c296 was checked against the kit's rules beyond
+what the sign-off command reports. Both findings are one slip, seen in the servo
+and again in the tile that holds it. Fixed at commit e63b7b3.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 28 8 34 25
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix as built
+     - Covered by
+   * - W1
+     - servo:drc:servo/M1.e: two Metal1 spaces of 0.20 um beside a line wider
+       than 0.3 um over a run above 1 um, at (183.127, 23.1) and
+       (193.507, 115.5), where M1.e asks 0.22 um. They lie between the Metal1
+       floors under psense's and nsink's tracks and the gate plates of the
+       devices beside them. The kit's deck checks with shielding on, and the
+       floor's own polygon hides the plate.
+     - high
+     - The floors stop 0.22 um from the gate plates (M1_WIDE_SPACE in
+       layout/servo.py). `make coupling` at e63b7b3 gave the same table to
+       0.01 fF.
+     - ``make wide-space`` in CI (layout/wide_space.py, no shielding) and
+       tests/test_wide_space.py, whose floor case is this slip.
+   * - W2
+     - tile:drc:channel/M1.e: the same two places in the tile, at
+       (370.577, 31.1) and (380.957, 123.5).
+     - high
+     - The tile places the repaired servo.
+     - ``make wide-space`` on the tile in CI.

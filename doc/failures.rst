@@ -390,3 +390,11 @@ Noise shares lost the mode devices
    as an inner net of three blocks. fast and pd are shared nets now, and a
    device on only out, vcm, pd and vss, or on fast and vss, belongs to the
    servo.
+
+Shield floors too near the gate plates
+   The Metal1 floors under psense's and nsink's tracks stopped 0.20 um from the
+   gate plates beside them, which clears M1.b's 0.18 um but not M1.e's 0.22 um
+   beside a line wider than 0.3 um. The kit's deck runs M1.e with shielding,
+   and a floor's own polygon shields it, so signoff passed DRC. The floors stop
+   0.22 um from the plates, and layout/wide_space.py measures the wide-metal
+   spaces without shielding on every drawn cell.

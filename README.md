@@ -119,9 +119,9 @@ the bench's run folder, which nerveband/records.py reads.
 
 `make test` runs, in order: the pytest suite (measurements, raw-file reader,
 post scripts, the coupling reader, the block attribution of the flat
-extraction, the model and its records, curves, the feedback generator and the
-LU.b script), `make layout`, the own LU.b measurement on every drawn cell and
-the tile, the block benches at tt, slow and fast, `signoff run` on every
+extraction, the model and its records, curves, the feedback generator, the
+LU.b script and the wide-metal spacing script), `make layout`, the own LU.b and
+wide-metal spacing measurements on every drawn cell and the tile, the block benches at tt, slow and fast, `signoff run` on every
 configuration in signoff/, the coupling table and the pending list.
 
 | Configuration | Kind | Drawn | Rows |
@@ -139,10 +139,14 @@ commit 6fa664a (2026-12-24), with an empty HOME, took 471 s on 8 cores and ended
 SIGNOFF PASS on every configuration. `make release` runs `signoff run
 --release` on every configuration, which allows nothing open.
 
-- The wide-metal spacing rules of the specification (M1.e, M1.f, Mn.e, Mn.f and
-  TM2.bR) are in the kit's DRC deck with the specification's widths, runs and
-  spaces, and that deck runs with the recommended rules on, so the project does
-  not measure them again.
+- The kit's deck holds the wide-metal spacing rules of the specification (M1.e,
+  M1.f, Mn.e, Mn.f and TM2.bR) with its widths, runs and spaces, but checks the
+  metal against its own wide part with shielding on. A wide line's polygon then
+  shields its wide copy, so a space beside a wide line drawn as a polygon of its
+  own goes unreported. layout/wide_space.py measures the rules as the
+  specification states them, without shielding, and prints each place that
+  breaks one. `make wide-space` at commit e63b7b3 (2026-12-25) found none in the
+  DDA, the bias, the divider, the servo or the tile.
 - The kit's deck implements LU.b so that an N+ shape passes when any part of it
   is near a substrate tie. The specification asks that every part is within
   20 um. layout/lu_b.py measures that form (N+ active outside an n-well, less
@@ -209,7 +213,8 @@ make test    # the measurement tests, signoff run on each configuration, the pen
 
 `.ci/run` calls `make test` and prints how long it took. `make blocks` runs
 the block benches (bias, first stage, open-loop DDA, headroom, servo sweep and
-sign) at the three corners, `make lu-b` measures LU.b on every drawn cell,
+sign) at the three corners, `make lu-b` measures LU.b and `make wide-space` the
+spaces beside wide metal on every drawn cell,
 `make coupling` prints the tile's coupling table, and `make crossings` runs every
 row and block bench at the nine crossings (31 minutes on 8 cores).
 `make thd` and `make noise-record` run the model's long records at tt, slow and
@@ -275,7 +280,7 @@ substrate.
 | netlist/ | The block subcircuits (bias, dda_first_stage, dda_second_stage, dda, feedback, servo) and channel.spice, which includes them and wires them. feedback.spice is typed out by make_feedback.py, and a test holds the two equal. |
 | bench/ | The ngspice decks, the electrode model and the supply fixture. |
 | nerveband/ | The raw-file reader, the measurements, the post scripts of the benches, the coupling reader, the block attribution of the flat extraction, the model (model.py, its bench model_bench.py and its records records.py) and curves.py, which draws the pictures in doc. |
-| layout/ | One script for each drawn cell (dda, servo, feedback, bias) and for the tile (channel), and lu_b.py, which measures LU.b. |
+| layout/ | One script for each drawn cell (dda, servo, feedback, bias) and for the tile (channel), lu_b.py, which measures LU.b, and wide_space.py, which measures the spaces beside wide metal. |
 | signoff/ | One configuration for the channel, each leaf and the tile, their locked limits files and the pending list. |
 | crossings/ | crossings.toml, which adds the nine crossings to the channel's configuration, and table.py, which prints the tables of doc/crossings.rst. |
 | tests/ | pytest for the measurements, inputs in tests/cases and planted faults in tests/faults. |
