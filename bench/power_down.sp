@@ -3,6 +3,10 @@ channel power-down for 100 ms and wake-up with fast settle for its first 2 ms
 vdd vdd 0 {vdd}
 vss vss 0 0
 
+* truncation error held seven times tighter than ngspice's default, without which the tile's
+* fast-corner run stopped with a timestep too small where fast falls
+.option trtol=1
+
 * the chip's bias sinks iref through an nmos mirror, through an ammeter
 isink 0 sinkd 1u
 xsinkd sinkd sinkd vss vss sg13_hv_nmos w=4u l=4u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u

@@ -398,3 +398,12 @@ Shield floors too near the gate plates
    and a floor's own polygon shields it, so signoff passed DRC. The floors stop
    0.22 um from the plates, and layout/wide_space.py measures the wide-metal
    spaces without shielding on every drawn cell.
+
+Power-down run stopped where fast falls
+   With the floors 20 nm shorter, the tile's power_down run at fast stopped with
+   a timestep too small as fast fell at 103 ms, in the run with the tone, and
+   gave no figures. Raising ngspice's iteration limit per time point (itl4 of 50
+   and 100) left it stopped at the same point. The bench holds the truncation
+   error seven times tighter (trtol=1), which takes 7% more time points. At
+   fast it gives 0.104 nA in power-down, 0.80 mV of droop and 0.27 ms of wake
+   settling, as before the change.
