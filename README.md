@@ -135,7 +135,7 @@ configuration in signoff/, the coupling table and the pending list.
 
 Every drawn cell is held to the kit's DRC deck with the recommended rules
 switched on and to LVS against its schematic. `.ci/run` on a clean clone at
-commit 6fa664a (2026-12-24), with an empty HOME, took 471 s on 8 cores and ended
+commit ecffc41 (2026-12-25), with an empty HOME, took 903 s on 8 cores and ended
 SIGNOFF PASS on every configuration. `make release` runs `signoff run
 --release` on every configuration, which allows nothing open.
 
