@@ -520,7 +520,7 @@ and again in the tile that holds it. Fixed at commit e63b7b3.
        floor's own polygon hides the plate.
      - high
      - The floors stop 0.22 um from the gate plates (M1_WIDE_SPACE in
-       layout/servo.py). `make coupling` at e63b7b3 gave the same table to
+       layout/servo.py). ``make coupling`` at e63b7b3 gave the same table to
        0.01 fF.
      - ``make wide-space`` in CI (layout/wide_space.py, no shielding) and
        tests/test_wide_space.py, whose floor case is this slip.

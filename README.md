@@ -121,8 +121,9 @@ the bench's run folder, which nerveband/records.py reads.
 post scripts, the coupling reader, the block attribution of the flat
 extraction, the model and its records, curves, the feedback generator, the
 LU.b script and the wide-metal spacing script), `make layout`, the own LU.b and
-wide-metal spacing measurements on every drawn cell and the tile, the block benches at tt, slow and fast, `signoff run` on every
-configuration in signoff/, the coupling table and the pending list.
+wide-metal spacing measurements on every drawn cell and the tile, the block
+benches at tt, slow and fast, `signoff run` on every configuration in signoff/,
+the coupling table and the pending list.
 
 | Configuration | Kind | Drawn | Rows |
 |---|---|---|---|
